@@ -1,0 +1,40 @@
+# hawser-column
+
+PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+SEQUENCER_VVP := build/sequencer/readout_sequencer_cosim.vvp build/sequencer/readout_sequencer_hold_cosim.vvp
+
+.PHONY: all build netlists lint sequencer test read signoff check clean
+
+all: build
+
+build: netlists lint sequencer
+
+netlists:
+	$(PYTHON) scripts/make_netlists.py --check
+
+lint:
+	verilator --lint-only -Wall rtl/readout_sequencer.sv
+
+sequencer: $(SEQUENCER_VVP)
+
+build/sequencer/%.vvp: rtl/readout_sequencer.sv tb/%.sv
+	mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ -s $* $^
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+# a dark and a full-scale read at typical
+read: build
+	signoff sim signoff/hawser_column.toml read --corner tt
+
+signoff: build
+	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
+
+check: build test signoff
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,26 @@
+* One column with the shared readout amplifier, bias and row rail
+.subckt column_channel avdd avss vref v0 ibias bl vrow
++ rst shr shr_b shs shs_b shr_bot shs_bot col col_b bus_rst bus_rst_b bus_in out
+
+* bias and row rail
+xbias ibias vbn vbnc vbp vbpc vbn_ro vbp_ro avdd avss bias_mirror
+xrail avdd vrow avss row_rail
+
+* charge amplifier
+xota vref bl ctia_out vbn vbnc vbp vbpc avdd avss ctia_ota
+xfeedback bl ctia_out rst avss ctia_feedback
+
+* sample-and-hold and column switch
+xsample ctia_out vref shr shr_b shs shs_b shr_bot shs_bot cr_a cr_b cs_t cs_b avdd avss cds_sh
+xswitch cs_t cs_b cr_a cr_b bus_in out v0 col col_b avdd avss column_switch
+
+* shared readout amplifier
+xamp vref bus_in out bus_rst bus_rst_b vbn_ro vbp_ro avdd avss readout_amp
+
+* estimated wiring inside the 30 um column, until the core is drawn
+cwire_out ctia_out avss 20f
+cwire_cr_a cr_a avss 10f
+cwire_cr_b cr_b avss 10f
+cwire_cs_t cs_t avss 10f
+cwire_cs_b cs_b avss 10f
+.ends column_channel

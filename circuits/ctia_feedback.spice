@@ -1,0 +1,11 @@
+* CTIA feedback: Cf and the reset switch
+.subckt ctia_feedback inn out rst avss
+
+* Cf, 100 fF at tt (86 fF low, 115 fF high corner), bottom plate on out
+xcf inn out sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+
+* reset switch, minimum size: about 8 kOhm at ss 1.7 V, a 27 MHz pole with
+* the bitline that sits well above the reset-state crossover, and 0.1 fC
+* of injection onto inn when it opens
+xrst inn rst out avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends ctia_feedback

@@ -1,0 +1,92 @@
+Design review
+=============
+
+The plan was worked through by hand before any circuit was drawn: headroom, range, stability and start-up at the worst corner with real loads, the sequence edge by edge, and the CPU time of the longest run. Each case below failed the plan as first written. The plan was changed as shown, and no limit was eased.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 30 18
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A recycling folded cascode weights its mirrored input halves by K squared in noise and by K in signal, so the input pair alone gives a noise factor near 5 gamma. At beta 0.11 and 2.2 pF the two samples leave 355 to 410 uV, and the read noise comes out at 257 to 298 e-.
+     - breaks noise
+     - Plain PMOS-input folded cascode with loads in strong inversion, noise factor at most 2.3. C_R and C_S raised to 3 pF and Gm to 176 uS at ss_hot.
+     - noise bench (ctia_noise_e, noise factor)
+   * - The photodiode keeps sqrt(kT Cser) of charge when its access switch opens (Cser = 143 fF): 162 e- at 70 C. CDS samples the reset level before the row is selected and never sees it.
+     - breaks noise
+     - Counted in the read noise, which closes at 234 e- with the fix above.
+     - noise bench (pixel_reset_noise_e)
+   * - Near the 1.1 MHz crossover, capacitance from AVDD to the summing node reaches the output as about 0.8 Cx/Cf. The selected access gate driven from AVDD couples about 1.9 fF, giving -36 dB.
+     - breaks psrr
+     - Row drivers take their high level from row_rail, an RC low-pass from AVDD. The input pair's n-well is tied to its tail.
+     - psrr bench, with row rail and driver in it
+   * - Leakage of 127 bright neighbours at ff_hot and the selected photodiode's dark current drift the stored signal by 0.2 to 0.6 mV/us, so a settling figure against the value at 5 us fails on drift alone.
+     - breaks settle
+     - Final value is the line fitted from 3 to 5 us after the row edge. Its slope is printed as drift_mv_per_us.
+     - settle bench
+   * - After a column readout C_R and C_S hold stale charge. Re-sampling 2 pF at SHR with beta 0.14 leaves 14 to 25 mV unsettled, adding about 1 mV of offset sigma and a kick at the row edge.
+     - breaks offset margin
+     - Every sample switch is closed during reset, so both capacitors start each row at the reset level. C_R then tracks for 0.74 us after reset.
+     - offset bench; history_mv in the read bench
+   * - bus_rst and col shared an edge. An overlap of 0.1 ns shorts C_S through the amplifier's feedback and moves VZ by 4 mV.
+     - breaks function
+     - bus_rst opens one clock before col. Every pair of edges is at least one clock apart.
+     - sequencer reset test and read bench (the self-checking sequencer bench is still to come)
+   * - The readout amplifier was budgeted at unity feedback. In the column state beta is about 0.41 and the load 2 pF plus the column, so 5% of the step is left after 1 us.
+     - breaks read_typical
+     - Settling and phase margin are set in the column state. buffer_loop takes the lower margin of the bus-reset and column states.
+     - buffer_loop bench; read bench takes the output at the end of the column phase
+   * - The CTIA holds the bitline at VREF plus its offset, so a pixel that starts at VREF moves the output by 1.83 Vos on its first read. The readout amplifier's offset is doubled by the flip.
+     - breaks offset
+     - Every whole-channel bench starts with a global reset (rst on, every row selected). Offset budget redone at 1.6 mV.
+     - offset bench
+   * - With reset open the summing node has no DC path, so the operating point puts the CTIA at a rail and AC results describe a dead amplifier.
+     - breaks AC figures
+     - AC and noise benches alone put a noiseless 10 GOhm resistor across Cf.
+     - each AC bench prints ctia_out_op
+   * - The bus load of 127 further columns as 508 transistors makes each whole-channel read about four times slower.
+     - costs CI time
+     - One kit transistor per switch type with m = 127 plus the bus wire.
+     - CI run time, printed by the CI script
+   * - Transmission gates at ss_cold and 1.7 V have both devices weak near 0.9 to 1 V, and 100 kOhm on 3 pF is a 300 ns pole.
+     - costs settle margin
+     - Gates sized to stay under 5 kOhm over 0.3 to 1.4 V at ss_cold.
+     - switch_ron bench at ss_cold
+   * - The 13 um photodiode holds 78 fC to 50 mV of reverse bias at ff_hot, so the 120 to 130% swing reads forward-bias it there.
+     - minor
+     - ff_hot needs only 61 fC for 0.7 V, so the swing row still holds.
+     - swing bench at ff_hot
+   * - The cascode branch pulls the output up with about half the tail current, so slewing takes about 240 ns.
+     - costs settle margin
+     - Settling budget redone at 1.38 us.
+     - settle bench
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 30 18
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - With C_S opened before the row, the CTIA load is only 0.19 pF. Its wideband noise (about 83 uV on the bitline) is stored on the 183 fF photodiode when the row opens, about 95 e- that the next read of that pixel adds and CDS can't remove.
+     - breaks noise
+     - The row now stays selected through the column phase and opens during the next reset phase, with C_R and C_S on the CTIA output. The stored part is computed and added to the read noise.
+     - noise bench (stored_noise_e); sequencer edge table
+   * - The bench's row driver drove one access gate, while a real row line holds 128 gates and 1.9 mm of wire (0.5 pF). Charge sharing with a small rail filter capacitor would leave the rail 0.16 V low 1.5 us after the row edge.
+     - breaks settle
+     - Every selected row line in the benches carries 127 further gates and 1.9 mm of wire. row_rail holds 100 pF, so a row edge dips it by 0.5%.
+     - settle and psrr benches
+   * - Columns alternate above and below the array, so each readout bus runs about 5.8 mm, not 1.9 mm. The extra 0.8 pF on each bus loads the readout amplifier in bus reset.
+     - costs buffer margin
+     - The bus load in every bench uses 5.8 mm of wire on each bus.
+     - buffer_loop bench
