@@ -1,11 +1,14 @@
 ota_loop: CTIA loop gain by Tian's method, transfer and reset states, whole bitline
 .include pixel_models.spice
 
+* dark pixels, no exposure
+.param q0=0 q1=0 q2=0 q3=0 q4=0 q5=0 q6=0 q7=0 q8=0 q9=0 q10=0 q_rest=0 t_on=1u t_off=2u
+
 * With reset open nothing defines the summing node at DC, so the transfer
 * circuit carries a 1 GH inductor across Cf. A 10 GOhm resistor there
-* would carry the 70 pA (1 nA at 70 C) that the 127 unselected access
-* switches leak from the bitline into their discharged photodiodes, and
-* would put the output 0.7 V or more above VREF. The inductor drops
+* would carry the 70 pA (27 C, more when hot) that the 127 unselected
+* access switches leak from the bitline into their discharged photodiodes,
+* and would put the output 0.7 V or more above VREF. The inductor drops
 * nothing at DC and is 1e9 times the impedance of Cf at 1 MHz.
 
 vavdd avdd 0 {vdd}
@@ -19,9 +22,8 @@ xrail avdd vrow avss row_rail
 xbias ibias vbn vbnc vbp vbpc vbn_ro vbp_ro avdd avss bias_mirror
 
 * transfer state: row 0 selected, reset open, C_S tracking, C_R holding
-xarray inn row_on avss avss avss avss avss avss avss avss avss avss avss vrow vref avss
+xarray inn avdd avss avss avss avss avss avss avss avss avss avss avss vrow vref avss
 + pixel_array
-rrow_on row_on avdd 0
 xota vref inn ota_o vbn vbnc vbp vbpc avdd avss ctia_ota
 vprobe out ota_o dc 0 ac 1
 iprobe avss out dc 0 ac 0
@@ -31,7 +33,7 @@ xsample out vref avss avdd avdd avss avss avdd cr_a cr_b cs_t cs_b avdd avss cds
 cwire out avss 20f
 
 * reset state: the same row still selected, reset closed, C_R and C_S tracking
-xarray_r inn_r row_on avss avss avss avss avss avss avss avss avss avss avss vrow vref avss
+xarray_r inn_r avdd avss avss avss avss avss avss avss avss avss avss avss vrow vref avss
 + pixel_array
 xota_r vref inn_r ota_o_r vbn vbnc vbp vbpc avdd avss ctia_ota
 vprobe_r out_r ota_o_r dc 0 ac 1
@@ -72,13 +74,13 @@ meas ac ugf_hz when loop_db=0 fall=last
 meas ac phase_deg find loop_deg at=ugf_hz
 meas ac ugf_reset_hz when loop_r_db=0 fall=last
 meas ac phase_reset_deg find loop_r_deg at=ugf_reset_hz
-meas ac loop_dc_db find loop_db at=1k
+meas ac loop_1k_db find loop_db at=1k
 
 let pm_deg = 180 + phase_deg
 let pm_reset_deg = 180 + phase_reset_deg
 let ugf_mhz = ugf_hz/1e6
 let ugf_reset_mhz = ugf_reset_hz/1e6
 let tau_ns = 1e9/(2*pi*ugf_hz)
-print pm_deg ugf_mhz tau_ns pm_reset_deg ugf_reset_mhz loop_dc_db
+print pm_deg ugf_mhz tau_ns pm_reset_deg ugf_reset_mhz loop_1k_db
 .endc
 .end
