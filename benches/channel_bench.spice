@@ -18,6 +18,13 @@ rv0 v0_source v0 100
 cv0 v0 avss 10p
 ibias avdd ibias 2u
 
+* ngspice solves the operating point before the logic runs, so every switch is open
+* there and the CTIA sits at a rail. On silicon the logic reset holds the CTIA in
+* reset as the supply comes up. Starting the bitline 50 mV above VREF sends the
+* CTIA to its low rail, from where the NMOS reset switch recovers it within the
+* first microsecond; from the high rail it would take several.
+.ic v(bl)=0.55
+
 xchannel avdd avss vref v0 ibias bl vrow rst shr shr_b shs shs_b shr_bot shs_bot
 + col col_b bus_rst bus_rst_b bus_in out column_channel
 xbus bus_in out v0 vref avdd avss bus_load

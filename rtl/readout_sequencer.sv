@@ -7,8 +7,8 @@
 // phase that deselects the last row. One counter times each phase, and every
 // output is a flop that is set or cleared when the counter equals one of the
 // registers below, so the outputs trail the counter by one clock and never
-// glitch. Between frames the CTIA reset, all four sample switches and the bus
-// reset are held closed with every row off. The bus reset is closed whenever
+// glitch. While rst_n is low and between frames, the CTIA reset, all four
+// sample switches and the bus reset are held closed with every row off. The bus reset is closed whenever
 // no column is selected, because the shared amplifier needs more than 200 ns
 // to come back from a full-scale output.
 //
@@ -155,8 +155,8 @@ module readout_sequencer (
     // phase outputs
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
-            {rst, shr, shr_bot, shs, shs_bot} <= '0;
-            {row_en, row_all, bus_rst, col, busy} <= '0;
+            {rst, shr, shr_bot, shs, shs_bot, bus_rst} <= '1;
+            {row_en, row_all, col, busy} <= '0;
             row_addr <= '0;
         end else begin
             case (state)

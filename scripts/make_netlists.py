@@ -65,10 +65,9 @@ def pixel_array():
 def sequencer_io():
     digital = [f"{name}_d" for name in PHASES + ROW_LINES]
     text = [HEADER, wrapped(["start_d", "rst_n_d", "clk_d", *digital, *DRIVE_PORTS], ".subckt sequencer_io"), "",
-            "* bench clock, reset release and frame start",
+            "* bench clock, logic reset and frame start",
             "* The clock rises at 5 ns and every 20 ns after, so rst_n (30 ns) and start",
-            "* (1500 ns) never change on a clock edge. The sequencer idles in reset until",
-            "* the frame starts, which brings the CTIA from its rail to VREF first.",
+            "* (1500 ns) never change on a clock edge.",
             "vclk clk avss pulse(0 {vdd} 5n 1n 1n 9n 20n)",
             "vrstn rst_n avss pulse(0 {vdd} 30n 1n 1n 1 2)",
             "vstart start avss pulse(0 {vdd} 1500n 1n 1n 1 2)", "",
