@@ -2,7 +2,7 @@
 .subckt bias_mirror ibias vbn vbnc vbp vbpc vbn_ro vbp_ro avdd avss
 
 * reference: one finger of the CTIA sink at its density and resistor drop
-xref nr ibias sr avss sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xref nr ibias sr avss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xrefc ibias vbnc nr avss sky130_fd_pr__nfet_01v8 w=14 l=1.5 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16
 xrref sr avss avss sky130_fd_pr__res_high_po w=0.35 l=61.7
 
@@ -15,7 +15,9 @@ xcvbn vbn avss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 * The tail turns any noise or error of vbp against AVDD into tail current,
 * which reaches inn through the input device's gate capacitance, so vbp is
 * the diode's voltage through a 500 kOhm, 4 pF low-pass (80 kHz) to AVDD.
-xta vbp_diode vbn sa avss sky130_fd_pr__nfet_01v8 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* Its gate is on ibias, not vbn: the slewing fold nodes kick vbn through the
+* sinks' overlap, and through this filter that kick took microseconds to leave.
+xta vbp_diode ibias sa avss sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=7.58 ps=7.58
 xrta sa avss avss sky130_fd_pr__res_high_po w=0.35 l=124.4
 xdvbp vbp_diode vbp_diode avdd avdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrvbp vbp_diode vbp avss sky130_fd_pr__res_high_po w=0.35 l=500

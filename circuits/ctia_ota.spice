@@ -19,9 +19,11 @@ xin_n f2 inn tail tail sky130_fd_pr__pfet_01v8_lvt w=80 l=1 nf=8 ad=11.6 as=14.5
 
 * sinks, 18 uA each, at the density of the reference in bias_mirror
 * 0.12 V across the resistor buys more noise and output resistance than
-* the same headroom spent as overdrive
-xsink1 f1 vbn s1 avss sky130_fd_pr__nfet_01v8 w=108 l=4 nf=8 ad=15.66 as=19.58 pd=110.3 ps=137.9
-xsink2 f2 vbn s2 avss sky130_fd_pr__nfet_01v8 w=108 l=4 nf=8 ad=15.66 as=19.58 pd=110.3 ps=137.9
+* the same headroom spent as overdrive. Kept at l=2: the fold nodes kick vbn
+* through the sinks' overlap while the output slews, and with l=4 the gates
+* (7 pF) held that kick on vbn for over a microsecond.
+xsink1 f1 vbn s1 avss sky130_fd_pr__nfet_01v8 w=54 l=2 nf=4 ad=7.83 as=11.75 pd=58.14 ps=85.77
+xsink2 f2 vbn s2 avss sky130_fd_pr__nfet_01v8 w=54 l=2 nf=4 ad=7.83 as=11.75 pd=58.14 ps=85.77
 xrs1 s1 avss avss sky130_fd_pr__res_high_po w=0.35 l=6
 xrs2 s2 avss avss sky130_fd_pr__res_high_po w=0.35 l=6
 
