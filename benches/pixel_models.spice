@@ -3,7 +3,7 @@
 
 * 13 x 13 um n+/p-well photodiode, 183 fF at 0.5 V, with a photocurrent
 * that moves charge q between t_on and t_off (1 ns edges)
-.subckt photodiode pd avss params: q=0 t_on=2.1u t_off=2.8u
+.subckt photodiode pd avss params: q=0 t_on=2.9u t_off=3.9u
 xjunction avss pd sky130_fd_pr__diode_pw2nd_05v5 area=169 perim=52
 * start at VREF, as the previous frame leaves every pixel
 .ic v(pd)=0.5

@@ -14,8 +14,8 @@
 //
 // Registers (cfg_addr, default, meaning), times in clocks from the start of a
 // row read unless noted:
-//   0  t_global       20   length of the global reset
-//   1  t_expose       50   length of the exposure gap
+//   0  t_global       60   length of the global reset
+//   1  t_expose       10   length of the exposure gap
 //   2  n_rows        128   rows read per frame, 1 to 128
 //   3  t_period      210   length of one row read
 //   4  t_row_off      10   previous row deselected, also in the closing phase
@@ -78,7 +78,7 @@ module readout_sequencer (
 
     localparam logic [REGS*9-1:0] DEFAULTS = {
         9'd206, 9'd156, 9'd155, 9'd207, 9'd136, 9'd135, 9'd62, 9'd61, 9'd60,
-        9'd57, 9'd56, 9'd22, 9'd21, 9'd20, 9'd10, 9'd210, 9'd128, 9'd50, 9'd20
+        9'd57, 9'd56, 9'd22, 9'd21, 9'd20, 9'd10, 9'd210, 9'd128, 9'd10, 9'd60
     };
 
     typedef enum logic [2:0] {IDLE, GLOBAL, EXPOSE, READ, CLOSE} state_t;

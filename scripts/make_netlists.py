@@ -114,7 +114,7 @@ def channel_drive(title, drive):
         ".include channel_bench.spice",
         f".include {drive}.spice", "",
         "* charge of each read row, of the other rows, and the exposure window",
-        wrapped([*charges.split(), "q_rest=0", "t_on=2.1u", "t_off=2.8u"], ".param"),
+        wrapped([*charges.split(), "q_rest=0", "t_on=2.9u", "t_off=3.9u"], ".param"),
         wrapped(["bl", *ROW_LINES, "vrow", "vref", "avss", "pixel_array"], "xarray"),
         wrapped([*DRIVE_PORTS, drive], "xdrive"), ""])
 
