@@ -90,3 +90,29 @@ Second review
      - costs buffer margin
      - The bus load in every bench uses 5.8 mm of wire on each bus.
      - buffer_loop bench
+
+Changes to the plan found in simulation
+---------------------------------------
+
+These cases failed the plan when the first cut was simulated. Each fix changes the sequence or the bias plan, so each was worked through as above before it went in.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 30 18
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A bus reset of 200 ns before the column can't bring the shared amplifier back from a full-scale output: it slews at about 2.3 V/us, and an error left on bus_in reaches the output as C_bus/C_S, about half of it.
+     - breaks the function after a bright pixel
+     - bus_rst closes one clock after col falls and opens one clock before the next col, so the amplifier has the whole row time to settle. bus_rst and col stay one clock apart.
+     - read bench (history_mv); sequencer reset test
+   * - While the logic is in reset every switch was open, so at power-up the CTIA sits at a rail, where its NMOS reset switch conducts poorly. From the high rail the CTIA took about 2 us to reach VREF, and a frame started sooner left every pixel off VREF.
+     - breaks the first frame
+     - The logic's reset holds rst, shr, shr_bot, shs, shs_bot and bus_rst closed. The global reset lasts 1.2 us.
+     - read and offset benches (dark_mv, offset_mv)
+   * - The slewing fold nodes kick vbn through the sinks' overlap. With 7 pF of sink gate behind about 200 kOhm, and the tail reference fed from vbn through a 2 us filter, the stored signal crept by 2 mV for a microsecond and settling took up to 2.1 us.
+     - breaks settle
+     - The tail reference takes its gate from ibias, and the sinks have a quarter of the gate area at the same W/L.
+     - settle bench

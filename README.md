@@ -15,7 +15,7 @@ With C_R = C_S the output is Vout = (Vs - Vr) + 2 VREF - V0, where Vs and Vr are
 
 ## Results
 
-Worst value over the corners (tt 1.8 V 27 C, ss_cold 1.7 V 0 C, ss_hot 1.7 V 70 C, ff_hot 1.9 V 70 C) from `signoff run signoff/hawser_column.toml`, simulated on the schematics with junction areas and estimated wiring. No block is drawn yet, so no figure comes from an extracted layout, and there is no model yet.
+Worst value over the corners (tt 1.8 V 27 C, ss_cold 1.7 V 0 C, ss_hot 1.7 V 70 C, ff_hot 1.9 V 70 C) from `signoff run signoff/hawser_column.toml` (the run that `make check` makes) on the schematics, with junction areas and estimated wiring. No block is drawn yet, so no figure comes from an extracted layout, and there is no model yet.
 
 | Figure | Specification | Worst | Where | Status |
 |---|---|---|---|---|
@@ -23,9 +23,9 @@ Worst value over the corners (tt 1.8 V 27 C, ss_cold 1.7 V 0 C, ss_hot 1.7 V 70 
 | Full-scale minus dark output, every corner | 0.58 to 0.85 V | 0.612 V (0.612 to 0.811) | ss_cold | met |
 | Settling of the stored signal to 0.5 mV after the row edge | at most 1.5 us | 1.17 us | ss_hot | met |
 | Linear output swing | at least 0.7 V | 0.797 V | ss_cold | met |
-| INL, 5 to 95% of full scale, eleven reads | at most 0.3% FS | 0.106% | ff_hot | met |
+| INL, 5 to 95% of full scale, eleven reads | at most 0.3% FS | 0.108% | ff_hot | met |
 | AVDD rejection at 1 MHz during transfer | at least 40 dB | 41.5 dB | ff_hot | met |
-| Read noise at 70 C, estimate from .noise and kT/C | at most 250 e- | 297 e- (273 to 297) | ss_cold at 70 C | missed, listed |
+| Read noise at 70 C, estimate from .noise and kT/C | at most 250 e- | 297 e- (273 to 297) | ss at 70 C | missed, listed |
 | Output offset after CDS, mismatch sigma (30 samples) | at most 2 mV | 2.58 mV | tt | missed, listed |
 | Power of one column and the shared amplifier | at most 130 uW | 104.9 uW | tt | met |
 | CTIA phase margin, whole bitline | at least 60 deg | 86.9 deg | ff_hot | met |
@@ -34,7 +34,7 @@ Worst value over the corners (tt 1.8 V 27 C, ss_cold 1.7 V 0 C, ss_hot 1.7 V 70 
 | Output error under 100 mV, 25 MHz ripple (stretch) | at most 1 mV | 6.57 mV | ss_hot | stretch, missed |
 | Settling within 1 us (stretch) | at most 1 us | 1.17 us | ss_hot | stretch, missed |
 
-The project adds rows of its own: every transmission gate under 5 kOhm over 0.3 to 1.4 V at ss_cold (worst 3.2 kOhm), and the CTIA output operating point of each AC bench within 50 mV of VREF (all within 0.2 mV). The read bench also prints dark_mv, the dark output against VZ with bright neighbours (-0.6 mV at tt), and history_mv, the change of a dark read after a full-scale one (-0.1 mV at tt, 3.4 mV at ff_hot). The settle bench prints the drift of the stored signal from the leakage of 127 bright neighbours (0.6 mV/us at tt, 1.3 mV/us at ff_hot).
+The project adds rows of its own: every transmission gate under 5 kOhm over 0.3 to 1.4 V at ss_cold (worst 3.2 kOhm), and the CTIA output operating point of each AC bench within 50 mV of VREF (all within 0.2 mV). The read bench also prints dark_mv, the dark output against VZ with bright neighbours (0.6 mV at tt, -2.6 to 3.1 mV over the corners), and history_mv, the change of a dark read after a full-scale one (-0.1 mV at tt, 2.3 mV at ff_hot). The settle bench prints the drift of the stored signal from the leakage of 127 bright neighbours (0.67 mV/us at tt, 1.25 mV/us at ff_hot).
 
 Every row that is not met stands in `signoff/pending` with its reason, together with the parts not built yet: the real-number model, the sequencer's self-checking bench and flow, the drawn core and the planted faults that come with them.
 
