@@ -18,7 +18,7 @@ lint:
 
 sequencer: $(SEQUENCER_VVP)
 
-build/sequencer/%.vvp: rtl/readout_sequencer.sv tb/%.sv
+build/sequencer/%.vvp: rtl/readout_sequencer.sv tb/readout_sequencer_rows.sv tb/%.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ -s $* $^
 

@@ -6,36 +6,14 @@ module readout_sequencer_cosim (
     output logic [18:0] dout
 );
 
-    logic       rst, shr, shr_bot, shs, shs_bot;
-    logic       row_en, row_all, bus_rst, col, busy;
-    logic [6:0] row_addr;
-
-    readout_sequencer sequencer (
+    readout_sequencer_rows sequencer (
         .clk      (din[0]),
         .rst_n    (din[1]),
         .start    (din[2]),
         .cfg_we   (1'b0),
         .cfg_addr (5'd0),
         .cfg_data (9'd0),
-        .rst      (rst),
-        .shr      (shr),
-        .shr_bot  (shr_bot),
-        .shs      (shs),
-        .shs_bot  (shs_bot),
-        .row_en   (row_en),
-        .row_addr (row_addr),
-        .row_all  (row_all),
-        .bus_rst  (bus_rst),
-        .col      (col),
-        .busy     (busy)
+        .dout     (dout)
     );
-
-    // rows 0 to 10 each have their own line in the benches, the rest share one
-    logic [10:0] rows;
-    always_comb
-        for (int row = 0; row < 11; row++)
-            rows[row] = row_all | (row_en & row_addr == 7'(row));
-
-    assign dout = {row_all | (row_en & row_addr >= 7'd11), rows, col, bus_rst, shs_bot, shs, shr_bot, shr, rst};
 
 endmodule
