@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each entry is a failure met while designing the channel, with its cause and the fix that went in.
+Each entry is a failure met while designing the channel, with its cause and the fix that went in. Every figure here comes from ngspice on the schematics (nothing is drawn yet): either the sign-off bench that the entry names, run with ``signoff sim`` at the corner given, or a run of the block alone in its own testbench where the entry gives no bench.
 
 Sequencer vectors reversed in co-simulation
 -------------------------------------------

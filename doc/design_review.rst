@@ -94,7 +94,7 @@ Second review
 Changes to the plan found in simulation
 ---------------------------------------
 
-These cases failed the plan when the first cut was simulated. Each fix changes the sequence or the bias plan, so each was worked through as above before it went in.
+These cases failed the plan when the first cut was simulated on its schematics (the benches named in the last column, at the sign-off corners). Each fix changes the sequence or the bias plan, so each was worked through as above before it went in.
 
 .. list-table::
    :header-rows: 1
