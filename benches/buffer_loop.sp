@@ -25,7 +25,7 @@ xa_rn a_in avdd a_lo 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd
 xa_rp a_in 0 a_lo avdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
 ca_load a_lo 0 2p
 xa_bus a_in a_lo v0 vref avdd 0 bus_load
-xa_sh col_in vref 0 avdd 0 avdd 0 0 a_cra a_crb a_cst a_csb avdd 0 cds_sh
+xa_sh col_in vref 0 0 avdd 0 0 a_cra a_crb a_cst a_csb avdd 0 cds_sh
 xa_sw a_cst a_csb a_cra a_crb a_in a_lo v0 0 avdd avdd 0 column_switch
 
 * column state: one column with its sample switches open and its readout
@@ -36,7 +36,7 @@ vib b_lo b_amp dc 0 ac 0
 iib 0 b_lo dc 0 ac 0
 cb_load b_lo 0 2p
 xb_bus b_in b_lo v0 vref avdd 0 bus_load
-xb_sh col_in vref 0 avdd 0 avdd 0 0 b_cra b_crb b_cst b_csb avdd 0 cds_sh
+xb_sh col_in vref 0 0 avdd 0 0 b_cra b_crb b_cst b_csb avdd 0 cds_sh
 xb_sw b_cst b_csb b_cra b_crb b_in b_lo v0 avdd 0 avdd 0 column_switch
 rb_fb b_lo b_in 10meg
 rb_dc b_in b_dc 10meg

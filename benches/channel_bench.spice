@@ -25,7 +25,7 @@ ibias avdd ibias 2u
 * first microsecond; from the high rail it would take several.
 .ic v(bl)=0.55
 
-xchannel avdd avss vref v0 ibias bl vrow rst shr shr_b shs shs_b shr_bot shs_bot
+xchannel avdd avss vref v0 ibias bl vrow rst rst_b shr shs shs_b shr_bot shs_bot
 + col col_b bus_rst bus_rst_b bus_in out column_channel
 xbus bus_in out v0 vref avdd avss bus_load
 cload out avss 2p

@@ -34,9 +34,9 @@ xbias ibias vbn vbnc vbp vbpc vbn_ro vbp_ro avdd avss bias_mirror
 xarray inn avdd avss avss avss avss avss avss avss avss avss avss avss vrow vref avss
 + pixel_array
 xota vref inn out vbn vbnc vbp vbpc avdd avss ctia_ota
-xfeedback inn out avss avss ctia_feedback
+xfeedback inn out avss avdd avss ctia_feedback
 ldc inn out 1g
-xsample out vref avss avdd avdd avss avss avdd cr_a cr_b cs_t cs_b avdd avss cds_sh
+xsample out vref avss avdd avss avss avdd cr_a cr_b cs_t cs_b avdd avss cds_sh
 cwire out avss 20f
 
 * reset state at the moment the row opens: reset closed, C_R and C_S on the
@@ -50,8 +50,8 @@ xbias_r ibias_r vbn_r vbnc_r vbp_r vbpc_r vbn_ro_r vbp_ro_r avdd avss bias_mirro
 xarray_r inn_r avdd avss avss avss avss avss avss avss avss avss avss avss vrow_r vref_r avss
 + pixel_array
 xota_r vref_r inn_r out_r vbn_r vbnc_r vbp_r vbpc_r avdd avss ctia_ota
-xfeedback_r inn_r out_r avdd avss ctia_feedback
-xsample_r out_r vref_r avdd avss avdd avss avdd avdd cr_a_r cr_b_r cs_t_r cs_b_r avdd avss cds_sh
+xfeedback_r inn_r out_r avdd avss avss ctia_feedback
+xsample_r out_r vref_r avdd avdd avss avdd avdd cr_a_r cr_b_r cs_t_r cs_b_r avdd avss cds_sh
 cwire_r out_r avss 20f
 
 * readout amplifier in the column state: sample gates open, column switches
@@ -66,7 +66,7 @@ cv0_b v0_b avss 10p
 ibias_b avdd ibias_b 2u
 xbias_b ibias_b vbn_b vbnc_b vbp_b vbpc_b vbn_ro_b vbp_ro_b avdd avss bias_mirror
 vhold_b hold_b 0 0.9
-xsample_b hold_b vref_b avss avdd avss avdd avss avss cr_a_b cr_b_b cs_t_b cs_b_b avdd avss cds_sh
+xsample_b hold_b vref_b avss avss avdd avss avss cr_a_b cr_b_b cs_t_b cs_b_b avdd avss cds_sh
 xswitch_b cs_t_b cs_b_b cr_a_b cr_b_b bus_in_b bus_out_b v0_b avdd avss avdd avss column_switch
 xamp_b vref_b bus_in_b bus_out_b avss avdd vbn_ro_b vbp_ro_b avdd avss readout_amp
 xbus_b bus_in_b bus_out_b v0_b vref_b avdd avss bus_load
@@ -80,20 +80,20 @@ vdc_b dc_b 0 0.3
 * the input gate and Cf) with the amplifier's output held
 vcf_a cf_a 0 dc 0.5 ac 1
 vcf_b cf_b 0 dc 0.5
-xcf cf_a cf_b avss avss ctia_feedback
+xcf cf_a cf_b avss avdd avss ctia_feedback
 vpd pd_probe 0 dc 0.5 ac 1
 xpd pd_probe avss photodiode q=0
 vcs_t cs_t_c 0 dc 0.5 ac 1
 vcs_b cs_b_c 0 dc 0.5
 vcr_a cr_a_c 0 dc 0.5 ac 1
 vcr_b cr_b_c 0 dc 0.5
-xsample_c vref avss avss avdd avss avdd avss avss cr_a_c cr_b_c cs_t_c cs_b_c avdd avss cds_sh
+xsample_c vref avss avss avss avdd avss avss cr_a_c cr_b_c cs_t_c cs_b_c avdd avss cds_sh
 vbl_c inn_c 0 dc 0.5 ac 1
 vout_c out_c 0 dc 0.5
 xarray_c inn_c avss avss avss avss avss avss avss avss avss avss avss avss vrow vref avss
 + pixel_array
 xota_c vref inn_c out_c vbn vbnc vbp vbpc avdd avss ctia_ota
-xfeedback_c inn_c out_c avss avss ctia_feedback
+xfeedback_c inn_c out_c avss avdd avss ctia_feedback
 
 .control
 save all

@@ -25,9 +25,9 @@ xbias ibias vbn vbnc vbp vbpc vbn_ro vbp_ro avdd avss bias_mirror
 xarray inn avdd avss avss avss avss avss avss avss avss avss avss avss vrow vref avss
 + pixel_array
 xota vref inn out vbn vbnc vbp vbpc avdd avss ctia_ota
-xfeedback inn out avss avss ctia_feedback
+xfeedback inn out avss avdd avss ctia_feedback
 ldc inn out 1g
-xsample out vref avss avdd avdd avss avss avdd cr_a cr_b cs_t cs_b avdd avss cds_sh
+xsample out vref avss avdd avss avss avdd cr_a cr_b cs_t cs_b avdd avss cds_sh
 cwire out avss 20f
 
 .control

@@ -1,4 +1,4 @@
-switch_ron: on-resistance of every transmission gate over 0.3 to 1.4 V
+switch_ron: on-resistance of every sampling and readout gate over its signal range
 
 vdd avdd 0 {vdd}
 vref vref 0 0.5
@@ -9,7 +9,7 @@ vv0 v0 0 0.65
 vx x 0 0.8
 
 * cds_sh, both sampling gates
-xsh x vref avdd 0 avdd 0 avdd avdd sh_cra sh_crb sh_cst sh_csb avdd 0 cds_sh
+xsh x vref avdd avdd 0 avdd avdd sh_cra sh_crb sh_cst sh_csb avdd 0 cds_sh
 vd_cds_reset sh_cra x 1m
 vd_cds_signal sh_cst x 1m
 
@@ -31,10 +31,13 @@ vd_bus_open amp_off x 1m
 save vd_cds_reset#branch vd_cds_signal#branch vd_column#branch vd_bus_reset#branch vd_bus_open#branch
 dc vx 0.3 1.4 0.01
 let r_cds_reset = 1m/abs(vd_cds_reset#branch)
+* C_R's gate is NMOS only and passes the reset level alone, so it is judged
+* from 0.3 to 0.7 V
+meas dc ron_cds_reset max r_cds_reset from=0.3 to=0.7
 let r_cds_signal = 1m/abs(vd_cds_signal#branch)
 let r_column = 1m/abs(vd_column#branch)
 let r_bus_reset = 1m/abs(vd_bus_reset#branch - vd_bus_open#branch)
-let ron_cds_reset_kohm = vecmax(r_cds_reset)/1e3
+let ron_cds_reset_kohm = ron_cds_reset/1e3
 let ron_cds_signal_kohm = vecmax(r_cds_signal)/1e3
 let ron_column_kohm = vecmax(r_column)/1e3
 let ron_bus_reset_kohm = vecmax(r_bus_reset)/1e3

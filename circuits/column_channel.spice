@@ -1,6 +1,6 @@
 * One column with the shared readout amplifier, bias and row rail
 .subckt column_channel avdd avss vref v0 ibias bl vrow
-+ rst shr shr_b shs shs_b shr_bot shs_bot col col_b bus_rst bus_rst_b bus_in out
++ rst rst_b shr shs shs_b shr_bot shs_bot col col_b bus_rst bus_rst_b bus_in out
 
 * bias and row rail
 xbias ibias vbn vbnc vbp vbpc vbn_ro vbp_ro avdd avss bias_mirror
@@ -8,10 +8,10 @@ xrail avdd vrow avss row_rail
 
 * charge amplifier
 xota vref bl ctia_out vbn vbnc vbp vbpc avdd avss ctia_ota
-xfeedback bl ctia_out rst avss ctia_feedback
+xfeedback bl ctia_out rst rst_b avss ctia_feedback
 
 * sample-and-hold and column switch
-xsample ctia_out vref shr shr_b shs shs_b shr_bot shs_bot cr_a cr_b cs_t cs_b avdd avss cds_sh
+xsample ctia_out vref shr shs shs_b shr_bot shs_bot cr_a cr_b cs_t cs_b avdd avss cds_sh
 xswitch cs_t cs_b cr_a cr_b bus_in out v0 col col_b avdd avss column_switch
 
 * shared readout amplifier

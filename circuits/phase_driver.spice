@@ -7,9 +7,9 @@
 * at ff 70 C, which came to 0.25 uA of static current for this block.
 
 .subckt phase_driver rst_in shr_in shs_in shr_bot_in shs_bot_in col_in bus_rst_in
-+ rst shr shr_b shs shs_b shr_bot shs_bot col col_b bus_rst bus_rst_b avdd avss
++ rst rst_b shr shs shs_b shr_bot shs_bot col col_b bus_rst bus_rst_b avdd avss
 
-* rst, CTIA reset switch gate of a few tens of fF, hence the wider output stage
+* rst and rst_b, CTIA reset gates; rst also drives the bench's wiring, hence the wider stage
 xrst1n rst_x rst_in avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrst1p rst_x rst_in avdd avdd sky130_fd_pr__pfet_01v8 w=1 l=0.18
@@ -18,8 +18,12 @@ xrst2n rst rst_x avss avss sky130_fd_pr__nfet_01v8 w=1 l=0.15
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrst2p rst rst_x avdd avdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.18
 + ad=0.696 as=0.696 pd=5.38 ps=5.38
+xrst3n rst_b rst_in avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrst3p rst_b rst_in avdd avdd sky130_fd_pr__pfet_01v8 w=1 l=0.18
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* shr and shr_b, transmission gates of a few fF
+* shr, the C_R top-plate gate
 xshr1n shr_x shr_in avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xshr1p shr_x shr_in avdd avdd sky130_fd_pr__pfet_01v8 w=1 l=0.18
@@ -27,10 +31,6 @@ xshr1p shr_x shr_in avdd avdd sky130_fd_pr__pfet_01v8 w=1 l=0.18
 xshr2n shr shr_x avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xshr2p shr shr_x avdd avdd sky130_fd_pr__pfet_01v8 w=1 l=0.18
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-xshr3n shr_b shr_in avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xshr3p shr_b shr_in avdd avdd sky130_fd_pr__pfet_01v8 w=1 l=0.18
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * shs and shs_b
