@@ -2,7 +2,7 @@
 
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-SEQUENCER_VVP := build/sequencer/readout_sequencer_cosim.vvp build/sequencer/readout_sequencer_hold_cosim.vvp
+SEQUENCER_VVP := build/sequencer/readout_sequencer_cosim.vvp
 
 .PHONY: all build netlists lint sequencer test read signoff check clean
 

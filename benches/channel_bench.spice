@@ -3,9 +3,10 @@
 .include bus_load.spice
 .include ../circuits/column_channel.spice
 
-* AVDD, with a square ripple of ripple volts peak to peak at 25 MHz from t_ripple on
-.param ripple=0 t_ripple=0
-vavdd avdd_clean 0 {vdd}
+* AVDD from supply_start, ramping to the corner's supply by t_ramp, with a
+* square ripple of ripple volts peak to peak at 25 MHz from t_ripple on
+.param ripple=0 t_ripple=1 supply_start={vdd} t_ramp=1n
+vavdd avdd_clean 0 pwl(0 {supply_start} {t_ramp} {vdd})
 vripple avdd avdd_clean pulse({-ripple/2} {ripple/2} {t_ripple} 1n 1n 19n 40n)
 vavss avss 0 0
 
@@ -16,14 +17,12 @@ cvref vref avss 10p
 vv0 v0_source 0 0.65
 rv0 v0_source v0 100
 cv0 v0 avss 10p
-ibias avdd ibias 2u
+* 2 uA of bench current that, like the mirror output that would feed it, loses
+* its current once it has less than about 0.2 V of headroom under AVDD
+bibias avdd ibias i=2u*tanh(max(v(avdd)-v(ibias), 0)/0.1)
 
-* ngspice solves the operating point before the logic runs, so every switch is open
-* there and the CTIA sits at a rail. On silicon the logic reset holds the CTIA in
-* reset as the supply comes up. Starting the bitline 50 mV above VREF sends the
-* CTIA to its low rail, from where the NMOS reset switch recovers it within the
-* first microsecond; from the high rail it would take several.
-.ic v(bl)=0.55
+* logic reset and run, and the clock's length (no limit unless a deck sets one)
+.param t_logic=30n clock_cycles=1e9
 
 xchannel avdd avss vref v0 ibias bl vrow rst rst_b shr shs shs_b shr_bot shs_bot
 + col col_b bus_rst bus_rst_b bus_in out column_channel

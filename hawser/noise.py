@@ -28,7 +28,7 @@ READOUT_FROM_HZ = 1e4
 CAPACITANCES = ["cf_f", "cpd_f", "cs_f", "cr_f", "cbl_f"]
 MOS_THERMAL = {"id", "igb", "igd", "igs", "rbdb", "rbpb", "rbpd", "rbps", "rbsb", "rd", "rg", "rs"}
 CTIA_DEVICES = ("xota.", "xbias.")
-INPUT_PAIR = ("xota.xin_p.", "xota.xin_n.")
+CTIA_INSTANCE = "xota"
 
 
 def power_law_integral(f1, s1, f2, s2):
@@ -89,8 +89,38 @@ def electrons(volts_rms, capacitance):
     return volts_rms * capacitance / ELECTRON
 
 
-def noise_factor(text):
+def input_pair(cells):
+    """Instance names of the CTIA's input devices: the MOSFETs of ctia_ota whose gate is its inp or inn.
+    Works on the schematic and on an extracted netlist, whose devices are renumbered."""
+    lines = []
+    for line in cells.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    inside, ports, pair = False, None, []
+    for line in lines:
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt" and len(words) > 3 and words[1].lower() == "ctia_ota":
+            inside, ports = True, [word.lower() for word in words[2:4]]
+            continue
+        if inside and words[0].lower().startswith(".ends"):
+            break
+        if inside and words[0][0] in "xXmM" and len(words) > 5 and "fet" in words[5].lower():
+            if words[2].lower() in ports:
+                pair.append(words[0].lower())
+    if ports is None:
+        raise results.MissingResult("no ctia_ota subcircuit among the cells")
+    if not pair:
+        raise results.MissingResult("no device of ctia_ota has its gate on inp or inn")
+    return pair
+
+
+def noise_factor(text, pair_devices):
     """Thermal noise of the CTIA and its bias over that of the input pair, from 'print all' of one noise point."""
+    pair_prefixes = tuple(f"{CTIA_INSTANCE}.{name}." for name in pair_devices)
     total = pair = 0.0
     for name, value in re.findall(rf"(?m)^\s*onoise(?:_r)?\.(\S+)\s*=\s*({results.NUMBER})\s*$", text):
         path = name[2:] if name.startswith("m.") else name
@@ -101,7 +131,7 @@ def noise_factor(text):
         if not thermal:
             continue
         total += float(value) ** 2
-        if path.startswith(INPUT_PAIR):
+        if path.startswith(pair_prefixes):
             pair += float(value) ** 2
     if pair <= 0:
         raise results.MissingResult("no thermal noise of the input pair among the noise parts")
@@ -148,8 +178,12 @@ def measure(folder):
     parts_file = folder / "noise_parts.txt"
     if not parts_file.is_file():
         raise results.MissingResult(f"{parts_file} is missing")
+    cells_file = folder / "cells.spice"
+    if not cells_file.is_file():
+        raise results.MissingResult(f"{cells_file} is missing")
     figures = read_noise(spectra, capacitances, temperature_k())
-    figures["noise_factor"] = noise_factor(parts_file.read_text(errors="replace"))
+    figures["noise_factor"] = noise_factor(parts_file.read_text(errors="replace"),
+                                           input_pair(cells_file.read_text(errors="replace")))
     return figures
 
 

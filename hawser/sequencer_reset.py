@@ -12,6 +12,8 @@ SOURCES = ["rtl/readout_sequencer.sv", "tb/sequencer_reset_tb.sv"]
 # bit order of the testbench's sample lines, most significant first
 OUTPUTS = (["rst", "shr", "shr_bot", "shs", "shs_bot", "row_en"]
            + [f"row_addr[{bit}]" for bit in range(6, -1, -1)]
+           + ["reset_en"]
+           + [f"reset_addr[{bit}]" for bit in range(6, -1, -1)]
            + ["row_all", "bus_rst", "col", "busy"])
 
 SAMPLE = re.compile(r"^sample (\d+) ([01xzXZ]+)$")

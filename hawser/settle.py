@@ -20,14 +20,15 @@ def fitted_line(times, values):
 
 
 def settling(times, values, edge, band=BAND_V, fit_from=FIT_FROM_S, fit_to=FIT_TO_S):
-    """(settling time after the edge, drift slope in V/s). The line is fitted from edge + fit_from to edge + fit_to."""
+    """(settling time after the edge, drift slope in V/s). The line is fitted from edge + fit_from to edge + fit_to,
+    and whatever the waveform does after edge + fit_to (the sample opening, a later read) is not judged."""
     window = [(time, value) for time, value in zip(times, values) if edge + fit_from <= time <= edge + fit_to]
     if not window or times[-1] < edge + fit_to * 0.999:
         raise results.MissingResult("the waveform ends before the fit window does")
     slope, intercept = fitted_line(*zip(*window))
     last_out = edge
     for time, value in zip(times, values):
-        if time >= edge and abs(value - (slope * time + intercept)) > band:
+        if edge <= time <= edge + fit_to and abs(value - (slope * time + intercept)) > band:
             last_out = time
     return last_out - edge, slope
 

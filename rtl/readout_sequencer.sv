@@ -2,63 +2,43 @@
 
 // Readout sequencer for the hawser column channel.
 //
-// A rising edge on start runs one frame: a global reset with every row
-// selected, an exposure gap, n_rows row reads in order, and a closing reset
-// phase that deselects the last row. One counter times each phase, and every
-// output is a flop that is set or cleared when the counter equals one of the
-// registers below, so the outputs trail the counter by one clock and never
-// glitch. While rst_n is low and between frames, the CTIA reset, all four
-// sample switches and the bus reset are held closed with every row off. The bus reset is closed whenever
-// no column is selected, because the shared amplifier needs more than 200 ns
-// to come back from a full-scale output.
-//
-// Registers (cfg_addr, default, meaning), times in clocks from the start of a
-// row read unless noted:
-//   0  t_global       60   length of the global reset
-//   1  t_expose       10   length of the exposure gap
-//   2  n_rows        128   rows read per frame, 1 to 128
-//   3  t_period      210   length of one row read
-//   4  t_row_off      10   previous row deselected, also in the closing phase
-//   5  t_rst_off      20   rst low
-//   6  t_shs_bot_off  21   shs_bot low after reset
-//   7  t_shs_off      22   shs low after reset
-//   8  t_shr_bot_off  56   shr_bot low
-//   9  t_shr_off      57   shr low
-//  10  t_row_on       60   row_en high with the new row_addr
-//  11  t_shs_bot_on   61   shs_bot high
-//  12  t_shs_on       62   shs high
-//  13  t_shs_bot_end 135   shs_bot low
-//  14  t_shs_end     136   shs low
-//  15  t_bus_rst_on  207   bus_rst high, after col falls
-//  16  t_bus_rst_off 155   bus_rst low
-//  17  t_col_on      156   col high
-//  18  t_col_off     206   col low
+// After rst_n rises we run one global reset (every row selected, CTIA and
+// sample capacitors in reset), then, while run is high, read rows 0 to
+// n_rows-1 in turn and roll into the next frame with no reset in between.
+// Each read resets its own row, which stays selected until the next read has
+// released the CTIA reset, and a reset pointer selects row k+exposure during
+// the reset phase of read k, so every row is exposed for the same time. A
+// write of 1 to the command register asks for another global reset, which is
+// taken at the next row boundary. Every output is a flop set or cleared when
+// the row counter equals one of the timing registers, so nothing glitches.
 
 module readout_sequencer (
-    input  logic       clk,
-    input  logic       rst_n,
-    input  logic       start,
-    input  logic       cfg_we,
-    input  logic [4:0] cfg_addr,
-    input  logic [8:0] cfg_data,
-    output logic       rst,
-    output logic       shr,
-    output logic       shr_bot,
-    output logic       shs,
-    output logic       shs_bot,
-    output logic       row_en,
-    output logic [6:0] row_addr,
-    output logic       row_all,
-    output logic       bus_rst,
-    output logic       col,
-    output logic       busy
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        run,
+    input  logic        cfg_we,
+    input  logic [4:0]  cfg_addr,
+    input  logic [11:0] cfg_data,
+    output logic        rst,
+    output logic        shr,
+    output logic        shr_bot,
+    output logic        shs,
+    output logic        shs_bot,
+    output logic        row_en,
+    output logic [6:0]  row_addr,
+    output logic        reset_en,
+    output logic [6:0]  reset_addr,
+    output logic        row_all,
+    output logic        bus_rst,
+    output logic        col,
+    output logic        busy
 );
 
-    localparam int REGS = 19;
+    localparam int REGS = 20;
 
     localparam logic [4:0] T_GLOBAL      = 5'd0;
-    localparam logic [4:0] T_EXPOSE      = 5'd1;
-    localparam logic [4:0] N_ROWS        = 5'd2;
+    localparam logic [4:0] N_ROWS        = 5'd1;
+    localparam logic [4:0] EXPOSURE      = 5'd2;
     localparam logic [4:0] T_PERIOD      = 5'd3;
     localparam logic [4:0] T_ROW_OFF     = 5'd4;
     localparam logic [4:0] T_RST_OFF     = 5'd5;
@@ -71,78 +51,92 @@ module readout_sequencer (
     localparam logic [4:0] T_SHS_ON      = 5'd12;
     localparam logic [4:0] T_SHS_BOT_END = 5'd13;
     localparam logic [4:0] T_SHS_END     = 5'd14;
-    localparam logic [4:0] T_BUS_RST_ON  = 5'd15;
+    localparam logic [4:0] T_RST_ON      = 5'd15;
     localparam logic [4:0] T_BUS_RST_OFF = 5'd16;
     localparam logic [4:0] T_COL_ON      = 5'd17;
     localparam logic [4:0] T_COL_OFF     = 5'd18;
+    localparam logic [4:0] T_BUS_RST_ON  = 5'd19;
+    localparam logic [4:0] COMMAND       = 5'd20;
 
-    localparam logic [REGS*9-1:0] DEFAULTS = {
-        9'd206, 9'd156, 9'd155, 9'd207, 9'd136, 9'd135, 9'd62, 9'd61, 9'd60,
-        9'd57, 9'd56, 9'd22, 9'd21, 9'd20, 9'd10, 9'd210, 9'd128, 9'd10, 9'd60
+    // listed from register 19 down to register 0
+    localparam logic [REGS*12-1:0] DEFAULTS = {
+        12'd207, 12'd206, 12'd156, 12'd155, 12'd138, 12'd136, 12'd135, 12'd62, 12'd61, 12'd60,
+        12'd57, 12'd56, 12'd22, 12'd21, 12'd20, 12'd30, 12'd210, 12'd8, 12'd128, 12'd160
     };
 
-    typedef enum logic [2:0] {IDLE, GLOBAL, EXPOSE, READ, CLOSE} state_t;
+    typedef enum logic [1:0] {GLOBAL, IDLE, READ, CLOSE} state_t;
 
-    logic [REGS-1:0][8:0] timing;
+    logic [REGS-1:0][11:0] timing;
     state_t     state;
-    logic [8:0] tick;
-    logic [8:0] phase_len;
-    logic [7:0] row;
-    logic [2:0] start_sync;
-    logic       start_rise;
+    logic [11:0] tick;
+    logic [6:0] row;
+    logic       global_request;
     logic       phase_done;
     logic       last_row;
+    logic       pointer_active;
+    logic [7:0] pointer_sum;
+    logic [6:0] pointer_row;
 
-    // register file
-    always_ff @(posedge clk or negedge rst_n)
-        if (!rst_n)
-            timing <= DEFAULTS;
-        else if (cfg_we && cfg_addr < 5'(REGS))
-            timing[cfg_addr] <= cfg_data;
-
-    // start synchroniser and edge detect
-    always_ff @(posedge clk or negedge rst_n)
-        if (!rst_n)
-            start_sync <= '0;
-        else
-            start_sync <= {start_sync[1:0], start};
-
-    assign start_rise = start_sync[1] & ~start_sync[2];
-
-    // frame state and counters
-    assign phase_len  = state == GLOBAL ? timing[T_GLOBAL]
-                      : state == EXPOSE ? timing[T_EXPOSE] : timing[T_PERIOD];
-    assign phase_done = state == CLOSE ? tick >= timing[T_ROW_OFF]
-                                       : {1'b0, tick} + 10'd1 >= {1'b0, phase_len};
-
-    assign last_row = {1'b0, row} + 9'd1 >= timing[N_ROWS];
-
+    // register file and global reset request
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
-            state <= IDLE;
+            timing         <= DEFAULTS;
+            global_request <= 1'b0;
+        end else begin
+            if (cfg_we && cfg_addr < 5'(REGS))
+                timing[cfg_addr] <= cfg_data;
+            if (cfg_we && cfg_addr == COMMAND && cfg_data[0])
+                global_request <= 1'b1;
+            else if (state == GLOBAL)
+                global_request <= 1'b0;
+        end
+
+    // end of the current phase
+    assign phase_done = state == GLOBAL ? tick + 12'd1 >= timing[T_GLOBAL]
+                      : state == READ   ? tick + 12'd1 >= timing[T_PERIOD]
+                      : state == CLOSE  ? tick >= timing[T_ROW_OFF] : 1'b1;
+
+    assign last_row = {5'd0, row} + 12'd1 >= timing[N_ROWS];
+
+    // reset pointer, row + exposure modulo n_rows; an exposure of 0 or of a
+    // whole frame leaves each row exposed from its own read to the next
+    assign pointer_active = timing[EXPOSURE] != '0 && timing[EXPOSURE] < timing[N_ROWS];
+    assign pointer_sum    = {1'b0, row} + timing[EXPOSURE][7:0];
+    assign pointer_row    = pointer_sum >= timing[N_ROWS][7:0] ? 7'(pointer_sum - timing[N_ROWS][7:0])
+                                                               : pointer_sum[6:0];
+
+    // frame state, row and tick counters
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            state <= GLOBAL;
             tick  <= '0;
             row   <= '0;
         end else begin
-            tick <= phase_done ? '0 : tick + 9'd1;
+            tick <= phase_done ? '0 : tick + 12'd1;
             case (state)
-                IDLE: begin
-                    tick <= '0;
-                    row  <= '0;
-                    if (start_rise)
-                        state <= GLOBAL;
-                end
                 GLOBAL:
-                    if (phase_done)
-                        state <= EXPOSE;
-                EXPOSE:
-                    if (phase_done)
+                    if (phase_done) begin
+                        row <= '0;
+                        if (run)
+                            state <= READ;
+                        else
+                            state <= IDLE;
+                    end
+                IDLE: begin
+                    row <= '0;
+                    if (global_request)
+                        state <= GLOBAL;
+                    else if (run)
                         state <= READ;
+                end
                 READ:
                     if (phase_done) begin
-                        if (last_row)
+                        if (global_request)
+                            state <= GLOBAL;
+                        else if (!run)
                             state <= CLOSE;
                         else
-                            row <= row + 8'd1;
+                            row <= last_row ? '0 : row + 7'd1;
                     end
                 CLOSE:
                     if (phase_done)
@@ -156,46 +150,57 @@ module readout_sequencer (
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
             {rst, shr, shr_bot, shs, shs_bot, bus_rst} <= '1;
-            {row_en, row_all, col, busy} <= '0;
-            row_addr <= '0;
-        end else begin
+            {row_en, reset_en, row_all, col, busy} <= '0;
+            row_addr   <= '0;
+            reset_addr <= '0;
+        end else
             case (state)
-                IDLE: begin
-                    {rst, shr, shr_bot, shs, shs_bot, bus_rst} <= '1;
-                    {row_en, row_all, col, busy} <= '0;
-                end
                 GLOBAL: begin
-                    {rst, shr, shr_bot, shs, shs_bot} <= '1;
+                    {rst, shr, shr_bot, shs, shs_bot, bus_rst} <= '1;
+                    {row_en, reset_en, col} <= '0;
                     row_all <= 1'b1;
                     busy    <= 1'b1;
                 end
-                EXPOSE:
+                IDLE: begin
+                    {rst, shr, shr_bot, shs, shs_bot, bus_rst} <= '1;
+                    {row_en, reset_en, row_all, col, busy} <= '0;
+                end
+                READ: begin
                     row_all <= 1'b0;
-                READ, CLOSE: begin
-                    if (tick == '0)                  {rst, shr, shr_bot, shs, shs_bot} <= '1;
-                    if (tick == timing[T_ROW_OFF])   row_en <= 1'b0;
-                    if (state == READ) begin
-                        if (tick == timing[T_RST_OFF])     rst     <= 1'b0;
-                        if (tick == timing[T_SHS_BOT_OFF]) shs_bot <= 1'b0;
-                        if (tick == timing[T_SHS_OFF])     shs     <= 1'b0;
-                        if (tick == timing[T_SHR_BOT_OFF]) shr_bot <= 1'b0;
-                        if (tick == timing[T_SHR_OFF])     shr     <= 1'b0;
-                        if (tick == timing[T_ROW_ON]) begin
-                            row_en   <= 1'b1;
-                            row_addr <= row[6:0];
-                        end
-                        if (tick == timing[T_SHS_BOT_ON])  shs_bot <= 1'b1;
-                        if (tick == timing[T_SHS_ON])      shs     <= 1'b1;
-                        if (tick == timing[T_SHS_BOT_END]) shs_bot <= 1'b0;
-                        if (tick == timing[T_SHS_END])     shs     <= 1'b0;
-                        if (tick == timing[T_BUS_RST_ON])  bus_rst <= 1'b1;
-                        if (tick == timing[T_BUS_RST_OFF]) bus_rst <= 1'b0;
-                        if (tick == timing[T_COL_ON])      col     <= 1'b1;
-                        if (tick == timing[T_COL_OFF])     col     <= 1'b0;
+                    busy    <= 1'b1;
+                    if (tick == '0) begin
+                        {rst, shr, shr_bot, shs, shs_bot} <= '1;
+                        reset_en   <= pointer_active;
+                        reset_addr <= pointer_row;
+                    end
+                    if (tick == timing[T_ROW_OFF])     {row_en, reset_en} <= '0;
+                    if (tick == timing[T_RST_OFF])     rst     <= 1'b0;
+                    if (tick == timing[T_SHS_BOT_OFF]) shs_bot <= 1'b0;
+                    if (tick == timing[T_SHS_OFF])     shs     <= 1'b0;
+                    if (tick == timing[T_SHR_BOT_OFF]) shr_bot <= 1'b0;
+                    if (tick == timing[T_SHR_OFF])     shr     <= 1'b0;
+                    if (tick == timing[T_ROW_ON]) begin
+                        row_en   <= 1'b1;
+                        row_addr <= row;
+                    end
+                    if (tick == timing[T_SHS_BOT_ON])  shs_bot <= 1'b1;
+                    if (tick == timing[T_SHS_ON])      shs     <= 1'b1;
+                    if (tick == timing[T_SHS_BOT_END]) shs_bot <= 1'b0;
+                    if (tick == timing[T_SHS_END])     shs     <= 1'b0;
+                    if (tick == timing[T_RST_ON])      rst     <= 1'b1;
+                    if (tick == timing[T_BUS_RST_OFF]) bus_rst <= 1'b0;
+                    if (tick == timing[T_COL_ON])      col     <= 1'b1;
+                    if (tick == timing[T_COL_OFF])     col     <= 1'b0;
+                    if (tick == timing[T_BUS_RST_ON])  bus_rst <= 1'b1;
+                end
+                CLOSE: begin
+                    {rst, shr, shr_bot, shs, shs_bot, bus_rst} <= '1;
+                    col <= 1'b0;
+                    if (tick == timing[T_ROW_OFF]) begin
+                        {row_en, reset_en, busy} <= '0;
                     end
                 end
                 default: ;
             endcase
-        end
 
 endmodule

@@ -35,8 +35,9 @@ def pixel_column():
 
 
 def pixel_array():
-    """The charge of each read row (q0, q1 ...), of the other rows (q_rest) and the exposure window
-    (t_on, t_off) are the deck's parameters."""
+    """The charge of each read row (q0, q1 ...), of the other rows (q_rest), the window that
+    delivers it (t_on, t_off) and its period (t_frame) are the deck's parameters. The other rows
+    are never read and never reset after the global reset, so they take their charge once."""
     ports = ["inn", *ROW_LINES, "vrow", "vref", "avss"]
     text = [HEADER, wrapped(ports, ".subckt pixel_array"), ""]
     text.append("* bitline: switches at the far end, 0.4 pF of wire to the amplifier")
@@ -50,12 +51,15 @@ def pixel_array():
         text.append(f"xdriver{row} row{row} sel{row} vrow avss row_driver")
         text.append(f"xline{row} sel{row} vref avss row_line_load")
     text.append("")
-    text.append("* the other rows share one driver, used only in the global reset")
-    text.append("xdriver_rest row_rest sel_rest vrow avss row_driver")
+    text.append("* the other 117 rows, selected together in the global reset, with their drivers and lines")
+    text.append("xdriver_rest row_rest sel_rest vrow avss row_rest_driver")
+    text.append("xline_rest sel_rest vref avss row_rest_load")
     text.append("")
     text.append("* photodiodes")
-    text += [f"xdiode{row} pd{row} avss photodiode q={{q{row}}} t_on={{t_on}} t_off={{t_off}}" for row in range(READ_ROWS)]
-    text += [f"xdiode{row} pd{row} avss photodiode q={{q_rest}} t_on={{t_on}} t_off={{t_off}}" for row in range(READ_ROWS, ROWS)]
+    text += [f"xdiode{row} pd{row} avss photodiode q={{q{row}}} t_on={{t_on}} t_off={{t_off}} t_frame={{t_frame}}"
+             for row in range(READ_ROWS)]
+    text += [f"xdiode{row} pd{row} avss photodiode q={{q_rest}} t_on={{t_on}} t_off={{t_off}}"
+             for row in range(READ_ROWS, ROWS)]
     text += [".ends pixel_array", ""]
     return "\n".join(text)
 
@@ -64,15 +68,16 @@ def pixel_array():
 
 def sequencer_io():
     digital = [f"{name}_d" for name in PHASES + ROW_LINES]
-    text = [HEADER, wrapped(["start_d", "rst_n_d", "clk_d", *digital, *DRIVE_PORTS], ".subckt sequencer_io"), "",
-            "* bench clock, logic reset and frame start",
-            "* The clock rises at 5 ns and every 20 ns after, so rst_n (30 ns) and start",
-            "* (1500 ns) never change on a clock edge.",
-            "vclk clk avss pulse(0 {vdd} 5n 1n 1n 9n 20n)",
-            "vrstn rst_n avss pulse(0 {vdd} 30n 1n 1n 1 2)",
-            "vstart start avss pulse(0 {vdd} 1500n 1n 1n 1 2)", "",
+    text = [HEADER, wrapped(["run_d", "rst_n_d", "clk_d", *digital, *DRIVE_PORTS], ".subckt sequencer_io"), "",
+            "* bench clock, logic reset and run",
+            "* The clock rises at 5 ns and every 20 ns after, so rst_n and run (t_logic,",
+            "* 30 ns by default) never change on a clock edge. A deck that holds a",
+            "* sample for long stops the clock after clock_cycles, which freezes the logic.",
+            "vclk clk avss pulse(0 {vdd} 5n 1n 1n 9n 20n {clock_cycles})",
+            "vrstn rst_n avss pulse(0 {vdd} {t_logic} 1n 1n 1 2)",
+            "vrun run avss pulse(0 {vdd} {t_logic} 1n 1n 1 2)", "",
             "* into the logic",
-            "ain [start rst_n clk] [start_d rst_n_d clk_d] seq_in",
+            "ain [run rst_n clk] [run_d rst_n_d clk_d] seq_in",
             ".model seq_in adc_bridge in_low={0.5*vdd} in_high={0.5*vdd}",
             "+ rise_delay=10p fall_delay=10p", "",
             "* out of the logic",
@@ -89,40 +94,51 @@ def sequencer_io():
     return "\n".join(text)
 
 
-def sequencer_drive(name, model, image, title):
+def sequencer_drive():
     outputs = [f"{line}_d" for line in reversed(PHASES + ROW_LINES)]
     return "\n".join([
-        HEADER + f"* {title}",
-        "* Only one Icarus image can run in an ngspice process, so each variant has its own file.",
+        HEADER + "* The readout sequencer in Icarus. Each deck defines the model seq_logic, whose",
+        "* sim_args carry its register writes as +writeN=ADDRESS:VALUE:READS.",
         ".include sequencer_io.spice", "",
-        wrapped(DRIVE_PORTS, f".subckt {name}"),
+        wrapped(DRIVE_PORTS, ".subckt sequencer_drive"),
         "* vectors listed from the most significant bit, as Icarus maps them",
-        "asequencer [start_d rst_n_d clk_d]",
+        "asequencer [run_d rst_n_d clk_d]",
         wrapped(outputs + ["]"], "+ [").replace("[ ", "["),
-        f"+ {model}",
-        f'.model {model} d_cosim simulation="ivlng" delay=10p',
-        f'+ sim_args=["$ROOT/build/sequencer/{image}.vvp"]',
-        wrapped(["start_d", "rst_n_d", "clk_d", *reversed(outputs), *DRIVE_PORTS, "sequencer_io"], "xio"),
-        f".ends {name}", ""])
+        "+ seq_logic",
+        wrapped(["run_d", "rst_n_d", "clk_d", *reversed(outputs), *DRIVE_PORTS, "sequencer_io"], "xio"),
+        ".ends sequencer_drive", ""])
 
 
-def channel_drive(title, drive):
-    """The whole-channel bench with the array and one sequencer variant."""
+def channel_read():
+    """The whole-channel bench with the array and the sequencer."""
     charges = " ".join(f"q{row}=0" for row in range(READ_ROWS))
     return "\n".join([
-        HEADER + f"* {title}",
+        HEADER + "* Whole-channel bench run by the readout sequencer",
         ".include channel_bench.spice",
-        f".include {drive}.spice", "",
-        "* charge of each read row, of the other rows, and the exposure window",
-        wrapped([*charges.split(), "q_rest=0", "t_on=2.9u", "t_off=3.9u"], ".param"),
+        ".include sequencer_drive.spice", "",
+        "* charge of each read row and of the other rows, the window that delivers it,",
+        "* and its repeat (one frame, or once only)",
+        wrapped([*charges.split(), "q_rest=0", "t_on=3.35u", "t_off=4.25u", "t_frame=1"], ".param"),
         wrapped(["bl", *ROW_LINES, "vrow", "vref", "avss", "pixel_array"], "xarray"),
-        wrapped([*DRIVE_PORTS, drive], "xdrive"), ""])
+        wrapped([*DRIVE_PORTS, "sequencer_drive"], "xdrive"), ""])
 
 
-# the read of row k ends at the k-th fall of col; read k begins at 2.9665 + 4.2 k us
-FIRST_READ_S = 2.9665e-6
+# Read k starts (tick 0) at FIRST_READ_S + k READ_PERIOD_S: rst_n rises at 30 ns, the first clock
+# edge after it (45 ns) starts the global reset of 160 clocks, and a read is 210 clocks.
+FIRST_READ_S = 3.245e-6
 READ_PERIOD_S = 4.2e-6
 COLUMN_END_S = 4.12e-6
+
+# register addresses, as in rtl/readout_sequencer.sv
+N_ROWS = 1
+EXPOSURE = 2
+
+
+def sequencer_model(writes):
+    """The deck's d_cosim model with its register writes, (address, value, after so many reads)."""
+    arguments = " ".join(f'"+write{index}={address}:{value}:{after}"' for index, (address, value, after) in enumerate(writes))
+    return "\n".join(['.model seq_logic d_cosim simulation="ivlng" delay=10p',
+                      f'+ sim_args=["$ROOT/build/sequencer/readout_sequencer_cosim.vvp" {arguments}]'])
 
 
 def reads_deck(name, title, levels):
@@ -131,6 +147,8 @@ def reads_deck(name, title, levels):
     charges = " ".join(f"q{row}={level * 70:.4g}f" for row, level in enumerate(levels))
     lines = [f"{name}: {title}", HEADER.rstrip(), ".include channel_read.spice",
              wrapped([*charges.split(), "q_rest=70f"], ".param"), "",
+             "* one frame of these rows, each exposed from the global reset",
+             sequencer_model([(N_ROWS, len(levels), 0), (EXPOSURE, 0, 0)]), "",
              ".control", "save v(out) v(col) v(avdd_clean)", f"tran 2n {end * 1e6:.4g}u",
              "let half = v(avdd_clean)[0]/2"]
     for row, level in enumerate(levels):
@@ -146,15 +164,8 @@ SWING_LEVELS = [0, 0.5, 1.0, 1.05, 1.1, 1.15, 1.2, 1.25, 1.3]
 def main():
     files = {
         ROOT / "benches/sequencer_io.spice": sequencer_io(),
-        ROOT / "benches/sequencer_drive.spice": sequencer_drive(
-            "sequencer_drive", "seq_logic", "readout_sequencer_cosim", "The readout sequencer in Icarus with its register defaults"),
-        ROOT / "benches/sequencer_hold_drive.spice": sequencer_drive(
-            "sequencer_hold_drive", "seq_hold_logic", "readout_sequencer_hold_cosim",
-            "The readout sequencer in Icarus, holding the signal sample 5 us after the row edge"),
-        ROOT / "benches/channel_read.spice": channel_drive(
-            "Whole-channel bench run by the readout sequencer with its register defaults", "sequencer_drive"),
-        ROOT / "benches/channel_hold.spice": channel_drive(
-            "Whole-channel bench with the signal sample held 5 us after the row edge", "sequencer_hold_drive"),
+        ROOT / "benches/sequencer_drive.spice": sequencer_drive(),
+        ROOT / "benches/channel_read.spice": channel_read(),
         ROOT / "circuits/pixel_column.spice": pixel_column(),
         ROOT / "benches/pixel_array.spice": pixel_array(),
         ROOT / "benches/inl.sp": reads_deck("inl", "eleven reads from 5 to 95% of full scale through the whole channel", INL_LEVELS),

@@ -3,16 +3,16 @@
 
 module sequencer_reset_tb;
 
-    logic       clk = 1'b0;
-    logic       rst_n;
-    logic       start;
-    logic       cfg_we;
-    logic [4:0] cfg_addr;
-    logic [8:0] cfg_data;
+    logic        clk = 1'b0;
+    logic        rst_n;
+    logic        run;
+    logic        cfg_we;
+    logic [4:0]  cfg_addr;
+    logic [11:0] cfg_data;
 
-    logic       rst, shr, shr_bot, shs, shs_bot;
-    logic       row_en, row_all, bus_rst, col, busy;
-    logic [6:0] row_addr;
+    logic        rst, shr, shr_bot, shs, shs_bot;
+    logic        row_en, reset_en, row_all, bus_rst, col, busy;
+    logic [6:0]  row_addr, reset_addr;
 
     readout_sequencer dut (.*);
 
@@ -26,7 +26,7 @@ module sequencer_reset_tb;
         if (sampling) begin
             $display("sample %0d %b", samples,
                      {rst, shr, shr_bot, shs, shs_bot, row_en, row_addr,
-                      row_all, bus_rst, col, busy});
+                      reset_en, reset_addr, row_all, bus_rst, col, busy});
             samples++;
         end
 
@@ -35,7 +35,7 @@ module sequencer_reset_tb;
         #1;
     endtask
 
-    task automatic write(input logic [4:0] address, input logic [8:0] value);
+    task automatic write(input logic [4:0] address, input logic [11:0] value);
         cfg_addr = address;
         cfg_data = value;
         cfg_we   = 1'b1;
@@ -48,7 +48,7 @@ module sequencer_reset_tb;
     initial begin
         // unknown inputs under reset
         rst_n    = 1'b0;
-        start    = 1'bx;
+        run    = 1'bx;
         cfg_we   = 1'bx;
         cfg_addr = 'x;
         cfg_data = 'x;
@@ -56,34 +56,37 @@ module sequencer_reset_tb;
         clocks(8);
 
         cfg_we = 1'b0;
-        start  = 1'b0;
+        run  = 1'b0;
         clocks(2);
         rst_n = 1'b1;
         clocks(5);
 
-        // short frame of two rows with a shorter period
-        write(5'd2, 9'd2);
-        write(5'd3, 9'd120);
-        start = 1'b1;
-        clocks(4);
-        start = 1'b0;
-        clocks(20 + 50 + 2 * 120 + 30);
+        // two frames of two rows with the reset pointer one row ahead, then a
+        // global reset asked for in the middle of a read
+        write(5'd1, 12'd2);
+        write(5'd2, 12'd1);
+        run = 1'b1;
+        clocks(160 + 3 * 210 + 100);
+        write(5'd20, 12'd1);
+        clocks(160 + 210);
+        run = 1'b0;
+        clocks(250);
 
         // default timing after a second reset, cut short in mid frame
         rst_n = 1'b0;
-        start = 1'bx;
+        run = 1'bx;
         clocks(4);
-        start = 1'b0;
+        run = 1'b0;
         clocks(1);
         rst_n = 1'b1;
         clocks(3);
-        start = 1'b1;
-        clocks(200);
+        run = 1'b1;
+        clocks(400);
         rst_n = 1'b0;
         clocks(3);
         rst_n = 1'b1;
-        start = 1'b0;
-        clocks(100);
+        run = 1'b0;
+        clocks(200);
 
         $display("samples %0d", samples);
         $finish;

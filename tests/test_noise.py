@@ -104,15 +104,75 @@ onoise.m.xsample.xns.msky130_fd_pr__nfet_01v8_lvt.id = 6.0e-08
 """
 
 
+SCHEMATIC_CELLS = """\
+.subckt ctia_ota inp inn out vbn vbnc vbp vbpc avdd avss
+xtail tcas vbp avdd avdd sky130_fd_pr__pfet_01v8 w=66 l=2 nf=33
+xin_p f1 inp tail tail sky130_fd_pr__pfet_01v8_lvt w=80 l=1 nf=8
+xin_n f2 inn tail tail sky130_fd_pr__pfet_01v8_lvt
++ w=80 l=1 nf=8
+xsink1 f1 vbn s1 avss sky130_fd_pr__nfet_01v8 w=54 l=2 nf=4
+xrs1 s1 avss avss sky130_fd_pr__res_high_po w=0.35 l=6
+.ends ctia_ota
+.subckt cds_sh in vref shr
+xnr in shr cr_a avss sky130_fd_pr__nfet_01v8 w=2 l=0.15
+.ends cds_sh
+"""
+
+# an extracted netlist: devices renumbered, the pair drawn as two devices a side and a dummy
+EXTRACTED_CELLS = """\
+.subckt ctia_ota inp inn out vbn vbnc vbp vbpc avdd avss
+X0 f1 inp tail tail sky130_fd_pr__pfet_01v8_lvt ad=1 as=1 pd=1 ps=1 w=40 l=1
+X1 tail tail tail tail sky130_fd_pr__pfet_01v8_lvt ad=1 as=1 pd=1 ps=1 w=5 l=1
+X2 f2 inn tail tail sky130_fd_pr__pfet_01v8_lvt ad=1 as=1 pd=1 ps=1 w=40 l=1
+X3 f1 inp tail tail sky130_fd_pr__pfet_01v8_lvt ad=1 as=1 pd=1 ps=1 w=40 l=1
+X4 f2 inn tail tail sky130_fd_pr__pfet_01v8_lvt ad=1 as=1 pd=1 ps=1 w=40 l=1
+X5 f1 vbn s1 avss sky130_fd_pr__nfet_01v8 ad=1 as=1 pd=1 ps=1 w=54 l=2
+C0 inn avss 1f
+.ends
+"""
+
+EXTRACTED_PARTS = """\
+onoise.m.xota.x0.msky130_fd_pr__pfet_01v8_lvt.id = 2.0e-08
+onoise.m.xota.x2.msky130_fd_pr__pfet_01v8_lvt.id = 2.0e-08
+onoise.m.xota.x3.msky130_fd_pr__pfet_01v8_lvt.id = 2.0e-08
+onoise.m.xota.x4.msky130_fd_pr__pfet_01v8_lvt.id = 2.0e-08
+onoise.m.xota.x1.msky130_fd_pr__pfet_01v8_lvt.id = 1.0e-08
+onoise.m.xota.x5.msky130_fd_pr__nfet_01v8.id = 3.0e-08
+"""
+
+
+def test_input_pair_found_by_its_gates_in_a_schematic():
+    assert noise.input_pair(SCHEMATIC_CELLS) == ["xin_p", "xin_n"]
+
+
+def test_input_pair_found_in_an_extracted_netlist():
+    assert noise.input_pair(EXTRACTED_CELLS) == ["x0", "x2", "x3", "x4"]
+
+
+def test_netlist_without_the_ctia_fails():
+    with pytest.raises(results.MissingResult):
+        noise.input_pair(SCHEMATIC_CELLS.replace("ctia_ota", "other_amp"))
+
+
+def test_ctia_without_input_devices_fails():
+    with pytest.raises(results.MissingResult):
+        noise.input_pair(SCHEMATIC_CELLS.replace("f1 inp", "f1 vbp").replace("f2 inn", "f2 vbp"))
+
+
 def test_noise_factor_counts_thermal_parts_of_ctia_and_bias_only():
     # pair 9 + 16 = 25, others 4 + 1 + 1 = 6 (units of 1e-16)
-    assert noise.noise_factor(PARTS) == pytest.approx(31 / 25)
+    assert noise.noise_factor(PARTS, ["xin_p", "xin_n"]) == pytest.approx(31 / 25)
+
+
+def test_noise_factor_of_an_extracted_pair():
+    # pair 4 x 4 = 16, dummy 1 and sink 9 (units of 1e-16)
+    assert noise.noise_factor(EXTRACTED_PARTS, noise.input_pair(EXTRACTED_CELLS)) == pytest.approx(26 / 16)
 
 
 def test_noise_factor_without_input_pair_fails():
     text = "\n".join(line for line in PARTS.splitlines() if ".xin_" not in line)
     with pytest.raises(results.MissingResult):
-        noise.noise_factor(text)
+        noise.noise_factor(text, ["xin_p", "xin_n"])
 
 
 def write_run(folder, stored_columns=4, temperature="70"):
@@ -126,6 +186,7 @@ def write_run(folder, stored_columns=4, temperature="70"):
     else:
         (folder / "stored_spectrum.txt").write_text("".join(f"{f:e} {v:e}\n" for f, v in stored))
     (folder / "noise_parts.txt").write_text(PARTS)
+    (folder / "cells.spice").write_text(SCHEMATIC_CELLS)
 
 
 def test_whole_run_gives_every_figure(tmp_path, monkeypatch):
@@ -187,3 +248,11 @@ def test_command_exits_non_zero_and_prints_nothing(tmp_path, monkeypatch, capsys
         results.main(noise.measure)
     assert stop.value.code != 0
     assert "=" not in capsys.readouterr().out
+
+
+def test_run_without_its_cells_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_TEMP", "70")
+    write_run(tmp_path)
+    (tmp_path / "cells.spice").unlink()
+    with pytest.raises(results.MissingResult):
+        noise.measure(tmp_path)

@@ -1,4 +1,3 @@
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -62,11 +61,6 @@ def test_missing_tool_fails(tmp_path, monkeypatch):
     assert "unknown_outputs" not in run.stdout
 
 
-needs_icarus = pytest.mark.skipif(shutil.which("iverilog") is None,
-                                  reason="Icarus Verilog is not installed")
-
-
-@needs_icarus
 def test_compile_failure_fails(tmp_path, monkeypatch, capsys):
     broken = tmp_path / "broken.sv"
     broken.write_text("module broken(; endmodule\n")
@@ -76,7 +70,6 @@ def test_compile_failure_fails(tmp_path, monkeypatch, capsys):
     assert "unknown_outputs" not in capsys.readouterr().out
 
 
-@needs_icarus
 def test_reset_bench(tmp_path, monkeypatch, capsys):
     monkeypatch.chdir(ROOT)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))

@@ -40,6 +40,13 @@ def test_falling_step_settles_the_same():
     assert falling == pytest.approx(rising)
 
 
+def test_later_read_after_the_fit_window_is_not_judged():
+    times, values = exponential(150e-9, end=12e-6, points=12000)
+    values = [value + (0.3 if time > 6.5e-6 else 0.0) for time, value in zip(times, values)]
+    found, _ = settle.settling(times, values, 1e-6)
+    assert found == pytest.approx(150e-9 * math.log(0.7 / 0.5e-3), abs=5e-9)
+
+
 def test_waveform_ending_early_fails():
     times, values = exponential(150e-9, end=4e-6)
     with pytest.raises(results.MissingResult):
