@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SEQUENCER_VVP := build/sequencer/readout_sequencer_cosim.vvp
 
-.PHONY: all build netlists lint sequencer test read signoff check clean
+.PHONY: all build netlists lint sequencer test read signoff check crossings clean
 
 all: build
 
@@ -28,6 +28,15 @@ test:
 # a dark and a full-scale read at typical
 read: build
 	signoff sim signoff/hawser_column.toml read --corner tt
+
+# each block's shortest bench once at the crossings of the ranges, outside CI
+CROSSING_BENCHES := switch_ron ota_loop psrr buffer_loop read
+CROSSING_CORNERS := ss_cold_nominal_rc ff_hot_low_supply ss_low_rc ff_high_rc
+crossings: build
+	mkdir -p build/crossings
+	@for bench in $(CROSSING_BENCHES); do for corner in $(CROSSING_CORNERS); do \
+	    signoff sim signoff/crossings.toml $$bench --corner $$corner 2>&1 | tee build/crossings/$$bench.$$corner.log | head -1; \
+	done; done
 
 signoff: build
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
