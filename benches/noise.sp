@@ -9,7 +9,7 @@ noise: read noise at the corner's temperature, estimated from .noise and kT/C
 .options sparse
 
 * dark pixels, no exposure
-.param q0=0 q1=0 q2=0 q3=0 q4=0 q5=0 q6=0 q7=0 q8=0 q9=0 q10=0 q_rest=0 t_on=1u t_off=2u
+.param q0=0 q1=0 q2=0 q3=0 q4=0 q5=0 q6=0 q7=0 q8=0 q9=0 q10=0 q_rest=0 t_on=1u t_off=2u t_frame=1
 
 vavdd avdd 0 {vdd}
 vavss avss 0 0
@@ -75,9 +75,28 @@ rfb_b bus_out_b bus_in_b 10meg noisy=0
 rdc_b bus_in_b dc_b 10meg noisy=0
 vdc_b dc_b 0 0.3
 
+* readout amplifier in the bus reset state, column open, for the noise that
+* the bus capacitance holds when the reset opens; col rises with that charge
+* still on the bus, so it reaches the output at C_bus/C_S
+vvref_a vref_source_a 0 dc 0.5 ac 0
+rvref_a vref_source_a vref_a 100
+cvref_a vref_a avss 10p
+vv0_a v0_source_a 0 0.65
+rv0_a v0_source_a v0_a 100
+cv0_a v0_a avss 10p
+ibias_a avdd ibias_a 2u
+xbias_a ibias_a vbn_a vbnc_a vbp_a vbpc_a vbn_ro_a vbp_ro_a avdd avss bias_mirror
+vhold_a hold_a 0 0.9
+xsample_a hold_a vref_a avss avss avdd avss avss cr_a_a cr_b_a cs_t_a cs_b_a avdd avss cds_sh
+xswitch_a cs_t_a cs_b_a cr_a_a cr_b_a bus_in_a bus_out_a v0_a avss avdd avdd avss column_switch
+xamp_a vref_a bus_in_a bus_out_a avdd avss vbn_ro_a vbp_ro_a avdd avss readout_amp
+xbus_a bus_in_a bus_out_a v0_a vref_a avdd avss bus_load
+cload_a bus_out_a avss 2p
+
 * capacitances for referring the parts to the input: Cf, the photodiode at
-* 0.5 V, C_R and C_S, and the bitline side of the pixel (wire, junctions,
-* the input gate and Cf) with the amplifier's output held
+* 0.5 V, C_R and C_S, the bitline side of the pixel (wire, junctions, the
+* input gate and Cf) with the amplifier's output held, and the readout bus
+* input without the column (wire, switches, the readout amplifier's input)
 vcf_a cf_a 0 dc 0.5 ac 1
 vcf_b cf_b 0 dc 0.5
 xcf cf_a cf_b avss avdd avss ctia_feedback
@@ -94,6 +113,10 @@ xarray_c inn_c avss avss avss avss avss avss avss avss avss avss avss avss vrow 
 + pixel_array
 xota_c vref inn_c out_c vbn vbnc vbp vbpc avdd avss ctia_ota
 xfeedback_c inn_c out_c avss avdd avss ctia_feedback
+vbus_c bus_in_c 0 dc 0.5 ac 1
+vbus_out_c bus_out_c 0 dc 0.7
+xamp_c vref_b bus_in_c bus_out_c avss avdd vbn_ro_b vbp_ro_b avdd avss readout_amp
+xbus_c bus_in_c bus_out_c v0_b vref_b avdd avss bus_load
 
 .control
 save all
@@ -108,6 +131,8 @@ let cs_f = abs(imag(i(vcs_b)))/(2*pi*1e6)
 let cr_f = abs(imag(i(vcr_b)))/(2*pi*1e6)
 let cbl_f = abs(imag(i(vbl_c)))/(2*pi*1e6)
 print cf_f cpd_f cs_f cr_f cbl_f
+let cbus_f = abs(imag(i(vbus_c)))/(2*pi*1e6)
+print cbus_f
 
 * stored signal in the transfer state, for the CDS weighting
 alter @vvref[acmag] = 1
@@ -135,5 +160,11 @@ wrdata readout_spectrum.txt onoise_spectrum
 noise v(cs_t, cs_b) vvref lin 1 500k 500k 1
 setplot noise7
 print all > noise_parts.txt
+
+* bus input in the bus reset state, which hawser.noise refers to the input at C_bus/C_S
+alter @vvref_a[acmag] = 1
+noise v(bus_in_a) vvref_a dec 20 1k 1g
+setplot noise8
+wrdata bus_reset_spectrum.txt onoise_spectrum
 .endc
 .end

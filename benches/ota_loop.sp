@@ -2,7 +2,7 @@ ota_loop: CTIA loop gain by Tian's method, transfer and reset states, whole bitl
 .include pixel_models.spice
 
 * dark pixels, no exposure
-.param q0=0 q1=0 q2=0 q3=0 q4=0 q5=0 q6=0 q7=0 q8=0 q9=0 q10=0 q_rest=0 t_on=1u t_off=2u
+.param q0=0 q1=0 q2=0 q3=0 q4=0 q5=0 q6=0 q7=0 q8=0 q9=0 q10=0 q_rest=0 t_on=1u t_off=2u t_frame=1
 
 * With reset open nothing defines the summing node at DC, so the transfer
 * circuit carries a 1 GH inductor across Cf. A 10 GOhm resistor there

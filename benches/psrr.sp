@@ -2,7 +2,7 @@ psrr: AVDD to the stored signal and to the CTIA output at 1 MHz, transfer state
 .include pixel_models.spice
 
 * dark pixels, no exposure
-.param q0=0 q1=0 q2=0 q3=0 q4=0 q5=0 q6=0 q7=0 q8=0 q9=0 q10=0 q_rest=0 t_on=1u t_off=2u
+.param q0=0 q1=0 q2=0 q3=0 q4=0 q5=0 q6=0 q7=0 q8=0 q9=0 q10=0 q_rest=0 t_on=1u t_off=2u t_frame=1
 
 * The ripple is the ac 1 on AVDD. The row rail, row drivers, bias and every
 * phase level hang on AVDD or AVSS as the phase drivers would hold them.

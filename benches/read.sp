@@ -4,15 +4,15 @@ read: dark, full-scale and dark pixels through the whole channel, then two stead
 * Frames of three rows (dark, full scale, dark) with bright neighbours. The
 * default exposure (8 rows) is longer than this frame, so each row is exposed
 * for one frame. The second frame reads row 0 again, then row 1 with col held
-* 3 us, against which the end of the 1 us slot is judged.
-.param q0=0 q1=70f q2=0 q_rest=70f t_frame=12.6u
+* 3 us, against which the end of the 2.5 us slot is judged.
+.param q0=0 q1=70f q2=0 q_rest=70f t_frame=17.1u
 .model seq_logic d_cosim simulation="ivlng" delay=10p
 + sim_args=["$ROOT/build/sequencer/readout_sequencer_cosim.vvp" "+write0=1:3:0"
 + "+write1=18:306:4" "+write2=19:307:4" "+write3=3:310:4"]
 
 .control
 save v(out) v(col) v(avdd_clean) vavdd#branch
-tran 2n 26.3u
+tran 2n 32.3u
 let half = v(avdd_clean)[0]/2
 
 * outputs at the end of each column slot
@@ -20,10 +20,13 @@ meas tran dark_0 find v(out) when v(col)=$&half fall=1
 meas tran full_1 find v(out) when v(col)=$&half fall=2
 meas tran dark_2 find v(out) when v(col)=$&half fall=3
 meas tran dark_3 find v(out) when v(col)=$&half fall=4
+* both just before an edge of col would fall, so neither holds the gate's kick
 meas tran t_long_slot when v(col)=$&half rise=5
-let t_slot_end = t_long_slot + 1u
+meas tran t_long_end when v(col)=$&half fall=5
+let t_slot_end = t_long_slot + 2.5u - 10n
+let t_held_end = t_long_end - 10n
 meas tran full_4 find v(out) at=$&t_slot_end
-meas tran full_4_held find v(out) when v(col)=$&half fall=5
+meas tran full_4_held find v(out) at=$&t_held_end
 let fs_step_v = full_1 - dark_0
 let dark_mv = (dark_0 - (2*0.5 - 0.65))*1e3
 let history_mv = (dark_2 - dark_0)*1e3

@@ -28,10 +28,15 @@ xpro vbn_ro vbp avdd avdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.5
 xdvbn_ro vbn_ro vbn_ro avss avss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcvbn_ro vbn_ro avss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
-* readout PMOS reference, 1 uA
-xnro nc_ro vbn_ro avss avss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* readout PMOS reference, 1 uA, into one of the amplifier's current units
+* Its sink is a half-width copy of the reference on vbn, with twice the
+* resistor. Taken through the vbp and vbn_ro mirrors, the current was off
+* by 7% sigma, and the readout amplifier turns tail current into offset
+* when its pair is short of drain headroom at ff, 70 C.
+xnro nc_ro vbn sro avss sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xrnro sro avss avss sky130_fd_pr__res_high_po w=0.35 l=123.4
 xnroc vbp_ro vbnc nc_ro avss sky130_fd_pr__nfet_01v8 w=7 l=1.5 ad=2.03 as=2.03 pd=14.58 ps=14.58
-xdvbp_ro vbp_ro vbp_ro avdd avdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdvbp_ro vbp_ro vbp_ro avdd avdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcvbp_ro vbp_ro avdd sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
 * PMOS cascode bias, 1 uA: a cascode replica under 0.26 V of resistor, the

@@ -25,7 +25,7 @@ CDS_AVERAGED_PERIODS = 50
 CTIA_FROM_HZ = 1e3
 READOUT_FROM_HZ = 1e4
 
-CAPACITANCES = ["cf_f", "cpd_f", "cs_f", "cr_f", "cbl_f"]
+CAPACITANCES = ["cf_f", "cpd_f", "cs_f", "cr_f", "cbl_f", "cbus_f"]
 MOS_THERMAL = {"id", "igb", "igd", "igs", "rbdb", "rbpb", "rbpd", "rbps", "rbsb", "rd", "rg", "rs"}
 CTIA_DEVICES = ("xota.", "xbias.")
 CTIA_INSTANCE = "xota"
@@ -150,8 +150,8 @@ def temperature_k():
 
 def read_noise(spectra, capacitances, kelvin):
     """The parts in electrons, from the three spectra and the measured capacitances (F)."""
-    cf, cpd, cs, cr, cbl = (capacitances[name] for name in CAPACITANCES)
-    if min(cf, cpd, cs, cr, cbl) <= 0:
+    cf, cpd, cs, cr, cbl, cbus = (capacitances[name] for name in CAPACITANCES)
+    if min(cf, cpd, cs, cr, cbl, cbus) <= 0:
         raise results.MissingResult("a measured capacitance is not positive")
     kt = BOLTZMANN * kelvin
 
@@ -164,6 +164,8 @@ def read_noise(spectra, capacitances, kelvin):
         "stored_noise_e": electrons(math.sqrt(integrate(spectra["stored"])), cpd),
         "sample_ktc_e": electrons(math.sqrt(kt / cr + kt / cs), cf),
         "readout_noise_e": electrons(math.sqrt(integrate(spectra["readout"], READOUT_FROM_HZ)), cf),
+        # the bus keeps the loop's noise when its reset opens, and col hands it to the output at C_bus/C_S
+        "bus_reset_noise_e": electrons(math.sqrt(integrate(spectra["bus_reset"], READOUT_FROM_HZ)) * cbus / cs, cf),
     }
     parts["read_noise_e"] = math.sqrt(sum(value ** 2 for value in parts.values()))
     parts["cser_ff"] = series * 1e15
@@ -173,7 +175,7 @@ def read_noise(spectra, capacitances, kelvin):
 def measure(folder):
     capacitances = results.log_figures(folder, CAPACITANCES)
     spectra = {name: [tuple(row) for row in results.table(folder / f"{name}_spectrum.txt", 2)]
-               for name in ("ctia", "readout")}
+               for name in ("ctia", "readout", "bus_reset")}
     spectra["stored"] = without_switch(results.table(folder / "stored_spectrum.txt", 4))
     parts_file = folder / "noise_parts.txt"
     if not parts_file.is_file():

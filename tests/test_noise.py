@@ -48,12 +48,13 @@ def test_cds_weight_of_a_one_pole_spectrum():
     assert noise.integrate(one_pole(1e-7, corner), 1e3, interval) == pytest.approx(expected, rel=0.01)
 
 
-def capacitances(cf=100e-15, cpd=183e-15, cs=3e-12, cr=3e-12, cbl=650e-15):
-    return {"cf_f": cf, "cpd_f": cpd, "cs_f": cs, "cr_f": cr, "cbl_f": cbl}
+def capacitances(cf=100e-15, cpd=183e-15, cs=3e-12, cr=3e-12, cbl=650e-15, cbus=4.5e-12):
+    return {"cf_f": cf, "cpd_f": cpd, "cs_f": cs, "cr_f": cr, "cbl_f": cbl, "cbus_f": cbus}
 
 
 def quiet_spectra():
-    return {"ctia": white(1e-12, 1e3), "stored": white(1e-12), "readout": white(1e-12, 1e3)}
+    return {"ctia": white(1e-12, 1e3), "stored": white(1e-12), "readout": white(1e-12, 1e3),
+            "bus_reset": white(1e-12, 1e3)}
 
 
 def test_ktc_parts_at_300_k():
@@ -74,10 +75,22 @@ def test_ctia_part_scales_with_cf():
     assert large == pytest.approx(2 * small, rel=1e-9)
 
 
+def test_bus_reset_part_is_the_bus_sample_at_c_bus_over_c_s():
+    # 1e-8 V/rtHz over 1 MHz is 10 uV rms on the bus; 1.5 times that at the output, 1.5 aC at 100 fF
+    spectra = quiet_spectra()
+    spectra["bus_reset"] = white(1e-8, 1e3, 1e6 + 1e3)
+    parts = noise.read_noise(spectra, capacitances(cbus=4.5e-12, cs=3e-12), 300.0)
+    assert parts["bus_reset_noise_e"] == pytest.approx(1.5e-18 / noise.ELECTRON, rel=0.01)
+    bigger = noise.read_noise(spectra, capacitances(cbus=9e-12, cs=3e-12), 300.0)["bus_reset_noise_e"]
+    assert bigger == pytest.approx(2 * parts["bus_reset_noise_e"], rel=1e-9)
+
+
 def test_total_is_root_sum_of_squares():
-    spectra = {"ctia": white(1e-7, 1e3), "stored": white(3e-9), "readout": white(2e-8, 1e3)}
+    spectra = {"ctia": white(1e-7, 1e3), "stored": white(3e-9), "readout": white(2e-8, 1e3),
+               "bus_reset": white(1e-8, 1e3)}
     parts = noise.read_noise(spectra, capacitances(), 343.15)
-    names = ["ctia_noise_e", "pixel_reset_noise_e", "stored_noise_e", "sample_ktc_e", "readout_noise_e"]
+    names = ["ctia_noise_e", "pixel_reset_noise_e", "stored_noise_e", "sample_ktc_e", "readout_noise_e",
+             "bus_reset_noise_e"]
     assert parts["read_noise_e"] == pytest.approx(math.sqrt(sum(parts[name] ** 2 for name in names)))
 
 
@@ -180,6 +193,7 @@ def write_run(folder, stored_columns=4, temperature="70"):
     spectrum = "".join(f"{f:e} {v:e}\n" for f, v in white(1e-8, 1e3, 1e9))
     (folder / "ctia_spectrum.txt").write_text(spectrum)
     (folder / "readout_spectrum.txt").write_text(spectrum)
+    (folder / "bus_reset_spectrum.txt").write_text(spectrum)
     stored = white(1e-8, 1.0, 1e9)
     if stored_columns == 4:
         (folder / "stored_spectrum.txt").write_text("".join(f"{f:e} {v:e} {f:e} {v / 2:e}\n" for f, v in stored))
@@ -194,7 +208,7 @@ def test_whole_run_gives_every_figure(tmp_path, monkeypatch):
     write_run(tmp_path)
     figures = noise.measure(tmp_path)
     for name in ["ctia_noise_e", "pixel_reset_noise_e", "stored_noise_e", "sample_ktc_e",
-                 "readout_noise_e", "read_noise_e", "noise_factor"]:
+                 "readout_noise_e", "bus_reset_noise_e", "read_noise_e", "noise_factor"]:
         assert figures[name] > 0
 
 
@@ -208,6 +222,7 @@ def test_hotter_run_is_noisier(tmp_path, monkeypatch):
 
 
 @pytest.mark.parametrize("missing", ["ctia_spectrum.txt", "stored_spectrum.txt", "readout_spectrum.txt",
+                                     "bus_reset_spectrum.txt",
                                      "noise_parts.txt", "run.log"])
 def test_missing_file_fails(tmp_path, monkeypatch, missing):
     monkeypatch.setenv("SIGNOFF_TEMP", "70")
