@@ -1,14 +1,16 @@
 # hawser-column
 
 PYTHON ?= python3
+# the Python that has the klayout module
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SEQUENCER_VVP := build/sequencer/readout_sequencer_cosim.vvp build/sequencer/readout_sequencer_hold_cosim.vvp
 
-.PHONY: all build netlists lint sequencer test read signoff check clean
+.PHONY: all build netlists lint sequencer layout test read signoff check clean
 
 all: build
 
-build: netlists lint sequencer
+build: netlists lint sequencer layout
 
 netlists:
 	$(PYTHON) scripts/make_netlists.py --check
@@ -21,6 +23,13 @@ sequencer: $(SEQUENCER_VVP)
 build/sequencer/%.vvp: rtl/readout_sequencer.sv tb/readout_sequencer_rows.sv tb/%.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ -s $* $^
+
+# the drawn core, and its picture in doc/
+layout:
+	$(LAYOUT_PYTHON) layout/draw_core.py build/layout
+
+doc/layout.png: layout/render.py layout
+	$(LAYOUT_PYTHON) layout/render.py build/layout $@
 
 test:
 	$(PYTHON) -m pytest -q tests

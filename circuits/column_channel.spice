@@ -16,11 +16,4 @@ xswitch cs_t cs_b cr_a cr_b bus_in out v0 col col_b avdd avss column_switch
 
 * shared readout amplifier
 xamp vref bus_in out bus_rst bus_rst_b vbn_ro vbp_ro avdd avss readout_amp
-
-* estimated wiring inside the 30 um column, until the core is drawn
-cwire_out ctia_out avss 20f
-cwire_cr_a cr_a avss 10f
-cwire_cr_b cr_b avss 10f
-cwire_cs_t cs_t avss 10f
-cwire_cs_b cs_b avss 10f
 .ends column_channel

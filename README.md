@@ -15,7 +15,7 @@ With C_R = C_S the output is Vout = (Vs - Vr) + 2 VREF - V0, where Vs and Vr are
 
 ## Results
 
-Worst value over the corners (tt 1.8 V 27 C, ss_cold 1.7 V 0 C, ss_hot 1.7 V 70 C, ff_hot 1.9 V 70 C) from `signoff run signoff/hawser_column.toml` (the run that `make check` makes) on the schematics, with junction areas and estimated wiring. No block is drawn yet, so no figure comes from an extracted layout, and there is no model yet.
+Worst value over the corners (tt 1.8 V 27 C, ss_cold 1.7 V 0 C, ss_hot 1.7 V 70 C, ff_hot 1.9 V 70 C) from `signoff run signoff/hawser_column.toml` (the run that `make check` makes) on the schematics, with junction areas and estimated wiring, before the core was drawn. The whole-channel benches now simulate ctia_ota, ctia_feedback and cds_sh from their extraction, which costs about 2.8 dB of supply rejection (see `signoff/pending`). There is no model yet.
 
 | Figure | Specification | Worst | Where | Status |
 |---|---|---|---|---|
@@ -36,7 +36,7 @@ Worst value over the corners (tt 1.8 V 27 C, ss_cold 1.7 V 0 C, ss_hot 1.7 V 70 
 
 The project adds rows of its own: every transmission gate under 5 kOhm over 0.3 to 1.4 V at ss_cold (worst 3.2 kOhm), and the CTIA output operating point of each AC bench within 50 mV of VREF (all within 0.2 mV). The read bench also prints dark_mv, the dark output against VZ with bright neighbours (0.6 mV at tt, -2.6 to 3.1 mV over the corners), and history_mv, the change of a dark read after a full-scale one (-0.1 mV at tt, 2.3 mV at ff_hot). The settle bench prints the drift of the stored signal from the leakage of 127 bright neighbours (0.67 mV/us at tt, 1.25 mV/us at ff_hot).
 
-Every row that is not met stands in `signoff/pending` with its reason, together with the parts not built yet: the real-number model, the sequencer's self-checking bench and flow, the drawn core and the planted faults that come with them.
+Every row that is not met stands in `signoff/pending` with its reason, together with the parts not built yet: the real-number model, the sequencer's self-checking bench and flow, and the planted faults that come with them.
 
 ## Use
 
@@ -57,6 +57,7 @@ make check    # what CI runs: build, unit tests, then signoff run on every confi
 | `tb/` | the d_cosim wrappers and the reset test bench |
 | `hawser/` | measurements that the benches run after ngspice (settling fit, INL, swing, ripple, noise integration, reset test) |
 | `tests/` | unit tests of `hawser/`, and `tests/faults/`, the planted faults |
+| `layout/` | `draw_core.py`, the klayout.db script that draws ctia_ota, ctia_feedback and cds_sh into `build/layout/` (`make layout`), and `render.py`, which draws `doc/layout.png` (`make doc/layout.png`) |
 | `scripts/` | `make_netlists.py`, which writes the netlists that repeat (the 128-row column and array, the sequencer drive and the multi-read decks) |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `doc/` | design review and design notes |
