@@ -515,12 +515,12 @@ def draw_ctia_feedback(layout):
     # reset gates, NMOS in a p-tap ring and PMOS in an n-tap ring on out
     y0 = 1.2
     n = Mos(d, "n", 1.6, y0, rn["w"], rn["l"], ["inn", "out"], ["L"])
-    ring_n = n.x0 + rn["w"] + ENDCAP + 0.6 + 0.41
-    px = ring_n + 0.5 + 0.41 + 0.8
+    ring_n = n.x0 + rn["w"] + ENDCAP + 0.6 + RING
+    px = ring_n + 0.5 + RING + 0.8
     p = Mos(d, "p", px, y0, rp["w"], rp["l"], ["inn", "out"], ["R"])
     top = max(n.top, p.top) + 1.0
     tap_ring(d, "p", 0.0, y0 - 1.0, ring_n, top)
-    tap_ring(d, "n", ring_n + 0.5, y0 - 1.0, p.right() + 0.81, top)
+    tap_ring(d, "n", ring_n + 0.5, y0 - 1.0, p.right() + 0.4 + RING, top)
 
     # inn: met2 across both inn strips, then up between the rings to met4
     y_inn, y_out_n = n.strips[0][1], n.strips[1][1]
