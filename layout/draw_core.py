@@ -578,7 +578,8 @@ def draw_cds_sh(layout):
     assert (cr["w"], cr["l"], cr["units"]) == (cs["w"], cs["l"], cs["units"]), "C_R and C_S are drawn alike"
     w, l = cr["w"], cr["l"]
 
-    # columns: met4 top-plate bus, met3 bottom-plate bus, units, and the same mirrored
+    # columns: met4 top-plate bus, met3 bottom-plate bus, units, and the same mirrored.
+    # met3 that is not a unit's own plate keeps 1.34 um from its capm.
     bus = 0.6
     x_cra, x_crb = 0.0, 0.9
     capm_x = x_crb + bus + 1.34
