@@ -17,10 +17,12 @@ xswitch cs_t cs_b cr_a cr_b bus_in out v0 col col_b avdd avss column_switch
 * shared readout amplifier
 xamp vref bus_in out bus_rst bus_rst_b vbn_ro vbp_ro avdd avss readout_amp
 
-* estimated wiring inside the 30 um column, until the core is drawn
-cwire_out ctia_out avss 20f
-cwire_cr_a cr_a avss 10f
-cwire_cr_b cr_b avss 10f
-cwire_cs_t cs_t avss 10f
-cwire_cs_b cs_b avss 10f
+* Estimated wiring between the drawn blocks, which no layout here draws yet:
+* about 120 um of met2 from the amplifier's output past Cf to C_S and C_R,
+* and short runs from the plates to the column switch
+cwire_out ctia_out avss 10f
+cwire_cr_a cr_a avss 5f
+cwire_cr_b cr_b avss 5f
+cwire_cs_t cs_t avss 5f
+cwire_cs_b cs_b avss 5f
 .ends column_channel
