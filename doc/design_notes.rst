@@ -107,3 +107,33 @@ Offset from the pixel's own row edge
 ------------------------------------
 
 The offset row came out at 2.6 mV sigma against 2 mV. The offset bench now splits the dark output: the stored difference before the column closes carries 2.2 mV of it, and all of that comes from the selected pixel, which sits 5.3 mV (sigma 1.3 mV) below the bitline when its row is selected again. The pixel equals the bitline to within 2 uV while the row is selected in reset, so the step is taken when the row opens, and the CTIA passes it on at CD/Cf (1.8). A global reset three times longer changed nothing. The readout amplifier adds 1.0 mV sigma at its input, which the charge flip doubles. Not fixed yet, and listed as pending.
+
+Register writes split at commas
+-------------------------------
+
+The first deck that gave the sequencer its register writes as ``+write0=1,3,0`` failed at once: ngspice splits d_cosim's ``sim_args`` at commas as well as at spaces, so Icarus saw ``+write0=1`` and a stray argument. The writes are now ``+writeN=ADDRESS:VALUE:READS``.
+
+Sequencer wrapper counted a read at time zero
+---------------------------------------------
+
+The first read bench with a long column slot in its second frame got the long slot one read early. The wrapper counted reads on ``negedge`` of col, and the step from x to 0 at time zero is a negative edge in Verilog. It now counts only a fall from a known 1.
+
+Photodiode model stops the transient at 0.1 V forward bias
+----------------------------------------------------------
+
+The settle bench's 200% pixel stopped the transient (timestep too small) as soon as its photodiode reached -0.1 V, and a bare diode with an ideal current source does the same. The kit's n+/p-well junction has php = 0.2 V on its sidewall, and with the default fc of 0.5 its capacitance changes form at 0.1 V forward. The bench photocurrent now rolls off from about 80 mV forward, so an over-range pixel saturates there (about 150% of full scale, which still drives the CTIA output to its rail). Above 0 V the photocurrent is unchanged to better than 0.03%.
+
+Idle ripple source set the time step
+------------------------------------
+
+The settle bench took 16 minutes at tt although its clock stops for the 133 us hold. The AVDD ripple source of the channel bench was a 25 MHz pulse of zero amplitude, and ngspice still puts a breakpoint on each of its edges. The ripple now starts at 1 s unless a deck sets t_ripple, and the hold runs with a 20 ns maximum step: 2.7 minutes, with the same settling time to 0.4 ns and the same droop.
+
+Bias lines need about 12 us after the supply
+--------------------------------------------
+
+The first start-up run read 371 mV off VZ. The bench current source, ideal, had pushed ibias to 5 V while AVDD ramped, because the reference's cascode takes its gate from vbnc, which comes last in the chain (vbp through its 2 us filter, then vbn_ro, vbpc and vbnc, each slewing a 1 to 4 pF capacitor with about 1 uA). A current source whose current falls off under 0.2 V of headroom, like the mirror that would feed the channel, keeps ibias at AVDD, and the chain then settles about 12 us after the ramp ends. A start-up device that shorts the reference's cascode while vbnc is low holds ibias at its working level but saves only 0.5 us, because the later stages slew anyway, so none was added. The logic must be held in reset for 15 us after AVDD is up (the wake-up time), and the start-up bench releases it then.
+
+Dark level below VZ once the pixel is deselected cleanly
+--------------------------------------------------------
+
+With the previous row deselected while the CTIA integrates, the pixel no longer sits 5 mV below the bitline when its row opens again, and the row-on edge alone is left: about -2 mV of CTIA output for a dark pixel, sampled into Vs only. With the readout amplifier's systematic input offset doubled by the flip, the dark output at tt is 7 to 10 mV below VZ. It is the same for every column and cancels in any dark-frame subtraction, but it uses most of the start-up row's 10 mV.
