@@ -137,3 +137,8 @@ Dark level below VZ once the pixel is deselected cleanly
 --------------------------------------------------------
 
 With the previous row deselected while the CTIA integrates, the pixel no longer sits 5 mV below the bitline when its row opens again, and the row-on edge alone is left: about -2 mV of CTIA output for a dark pixel, sampled into Vs only. With the readout amplifier's systematic input offset doubled by the flip, the dark output at tt is 7 to 10 mV below VZ. It is the same for every column and cancels in any dark-frame subtraction, but it uses most of the start-up row's 10 mV.
+
+Systematic offset of the readout amplifier
+------------------------------------------
+
+The readout amplifier of the third noise and offset attempt (mirror load 5/20 at 0.34 V of overdrive, LVT driver 16/1) had -2.8 mV of systematic input offset at tt and -4.3 mV at ff_hot, which the charge flip doubles on every read: the dark output came to -10.3 mV against VZ at tt with the core extracted, past the start-up row's 10 mV. The mirror node sat 0.26 V above the driver's gate, so the two halves of the pair and of the mirror ran at different drain voltages. A 10/10 mirror (the same area) brings the node to within 0.08 V of the driver's gate: the systematic offset falls to -0.75 mV, the offset sigma of the block bench to 0.41 mV (30 samples, tt), and the bus-reset phase margin at ff_hot rises from 65 to 69 degrees. The mirror's higher gm costs noise: at tt and 70 C the readout part rises from 70.6 to 81.6 e- and the bus-reset part from 75.5 to 82.6 e- (noise bench, schematic readout amplifier, extracted core).
