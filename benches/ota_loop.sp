@@ -27,9 +27,9 @@ xarray inn avdd avss avss avss avss avss avss avss avss avss avss avss vrow vref
 xota vref inn ota_o vbn vbnc vbp vbpc avdd avss ctia_ota
 vprobe out ota_o dc 0 ac 1
 iprobe avss out dc 0 ac 0
-xfeedback inn out avss avdd avss ctia_feedback
+xfeedback inn out avss vrow avss ctia_feedback
 ldc inn out 1g
-xsample out vref avss avdd avss avss avdd cr_a cr_b cs_t cs_b avdd avss cds_sh
+xsample out vref avss vrow avss avss vrow cr_a cr_b cs_t cs_b vrow avss cds_sh
 cwire out avss 20f
 
 * reset state: the same row still selected, reset closed, C_R and C_S tracking
@@ -39,7 +39,7 @@ xota_r vref inn_r ota_o_r vbn vbnc vbp vbpc avdd avss ctia_ota
 vprobe_r out_r ota_o_r dc 0 ac 1
 iprobe_r avss out_r dc 0 ac 0
 xfeedback_r inn_r out_r avdd avss avss ctia_feedback
-xsample_r out_r vref avdd avdd avss avdd avdd cr_a_r cr_b_r cs_t_r cs_b_r avdd avss cds_sh
+xsample_r out_r vref avdd vrow avss avdd vrow cr_a_r cr_b_r cs_t_r cs_b_r vrow avss cds_sh
 cwire_r out_r avss 20f
 
 .control

@@ -5,7 +5,7 @@ psrr: AVDD to the stored signal and to the CTIA output at 1 MHz, transfer state
 .param q0=0 q1=0 q2=0 q3=0 q4=0 q5=0 q6=0 q7=0 q8=0 q9=0 q10=0 q_rest=0 t_on=1u t_off=2u t_frame=1
 
 * The ripple is the ac 1 on AVDD. The row rail, row drivers, bias and every
-* phase level hang on AVDD or AVSS as the phase drivers would hold them.
+* phase level hang on AVDD, vrow or AVSS as the phase drivers would hold them.
 * With reset open nothing defines the summing node at DC, so a 1 GH
 * inductor sits across Cf: unlike a 10 GOhm resistor it drops nothing for
 * the access switches' leakage, and at 1 MHz it is 1e9 times the
@@ -25,9 +25,9 @@ xbias ibias vbn vbnc vbp vbpc vbn_ro vbp_ro avdd avss bias_mirror
 xarray inn avdd avss avss avss avss avss avss avss avss avss avss avss vrow vref avss
 + pixel_array
 xota vref inn out vbn vbnc vbp vbpc avdd avss ctia_ota
-xfeedback inn out avss avdd avss ctia_feedback
+xfeedback inn out avss vrow avss ctia_feedback
 ldc inn out 1g
-xsample out vref avss avdd avss avss avdd cr_a cr_b cs_t cs_b avdd avss cds_sh
+xsample out vref avss vrow avss avss vrow cr_a cr_b cs_t cs_b vrow avss cds_sh
 cwire out avss 20f
 
 .control

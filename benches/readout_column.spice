@@ -35,11 +35,12 @@ rshs shs_a shs_in 2k
 rshs_bot shs_bot_a shs_bot_in 2k
 rbus_rst bus_rst_a bus_rst_in 2k
 rcol col_a col_in 2k
+xrail avdd vrow avss row_rail
 xdrive avss shr_in shs_in shr_bot_in shs_bot_in col_in bus_rst_in
-+ rst rst_b shr shs shs_b shr_bot shs_bot col col_b bus_rst bus_rst_b avdd avss phase_driver
++ rst rst_b shr shs shs_b shr_bot shs_bot col col_b bus_rst bus_rst_b avdd vrow avss phase_driver
 
 * column, bus and amplifier; the amplifier's supply current is read in vamp_supply
-xsample ctia vref shr shs shs_b shr_bot shs_bot cr_a cr_b cs_t cs_b avdd avss cds_sh
+xsample ctia vref shr shs shs_b shr_bot shs_bot cr_a cr_b cs_t cs_b vrow avss cds_sh
 xswitch cs_t cs_b cr_a cr_b bus_in out v0 col col_b avdd avss column_switch
 xamp vref bus_in out bus_rst bus_rst_b vbn_ro vbp_ro avdd_amp avss readout_amp
 vamp_supply avdd avdd_amp 0

@@ -11,7 +11,8 @@ xota vref bl ctia_out vbn vbnc vbp vbpc avdd avss ctia_ota
 xfeedback bl ctia_out rst rst_b avss ctia_feedback
 
 * sample-and-hold and column switch
-xsample ctia_out vref shr shs shs_b shr_bot shs_bot cr_a cr_b cs_t cs_b avdd avss cds_sh
+* C_S's PMOS n-well on vrow, so no signal junction sits on AVDD
+xsample ctia_out vref shr shs shs_b shr_bot shs_bot cr_a cr_b cs_t cs_b vrow avss cds_sh
 xswitch cs_t cs_b cr_a cr_b bus_in out v0 col col_b avdd avss column_switch
 
 * shared readout amplifier

@@ -1,13 +1,17 @@
-* phase_driver: CMOS phase drivers on AVDD for the column switches
+* phase_driver: CMOS phase drivers for the column switches
 
 * Every phase is two inverters from its logic input. A named complement is
 * one inverter straight from the input, in parallel with the small first
 * stage of the true output, so the pair is skewed by that stage alone.
 * The pfets are drawn at 0.18 um because at 0.15 um they leak about 27 nA/um
 * at ff 70 C, which came to 0.25 uA of static current for this block.
+* The gates that touch the signal while the CTIA integrates (rst_b, shs,
+* shs_b, shs_bot) take their high level from vrow, the row drivers' filtered
+* rail, because from AVDD they coupled 3 mV/V of its ripple at 1 MHz into
+* the stored signal. Their first stages stay on AVDD.
 
 .subckt phase_driver rst_in shr_in shs_in shr_bot_in shs_bot_in col_in bus_rst_in
-+ rst rst_b shr shs shs_b shr_bot shs_bot col col_b bus_rst bus_rst_b avdd avss
++ rst rst_b shr shs shs_b shr_bot shs_bot col col_b bus_rst bus_rst_b avdd vrow avss
 
 * rst and rst_b, CTIA reset gates; rst also drives the bench's wiring, hence the wider stage
 xrst1n rst_x rst_in avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
@@ -20,7 +24,7 @@ xrst2p rst rst_x avdd avdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.18
 + ad=0.696 as=0.696 pd=5.38 ps=5.38
 xrst3n rst_b rst_in avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrst3p rst_b rst_in avdd avdd sky130_fd_pr__pfet_01v8 w=1 l=0.18
+xrst3p rst_b rst_in vrow vrow sky130_fd_pr__pfet_01v8 w=1 l=0.18
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * shr, the C_R top-plate gate
@@ -40,11 +44,11 @@ xshs1p shs_x shs_in avdd avdd sky130_fd_pr__pfet_01v8 w=1 l=0.18
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 xshs2n shs shs_x avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xshs2p shs shs_x avdd avdd sky130_fd_pr__pfet_01v8 w=1 l=0.18
+xshs2p shs shs_x vrow vrow sky130_fd_pr__pfet_01v8 w=1 l=0.18
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 xshs3n shs_b shs_in avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xshs3p shs_b shs_in avdd avdd sky130_fd_pr__pfet_01v8 w=1 l=0.18
+xshs3p shs_b shs_in vrow vrow sky130_fd_pr__pfet_01v8 w=1 l=0.18
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * shr_bot, bottom-plate switch
@@ -64,7 +68,7 @@ xshsbot1p shs_bot_x shs_bot_in avdd avdd sky130_fd_pr__pfet_01v8 w=1 l=0.18
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 xshsbot2n shs_bot shs_bot_x avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xshsbot2p shs_bot shs_bot_x avdd avdd sky130_fd_pr__pfet_01v8 w=1 l=0.18
+xshsbot2p shs_bot shs_bot_x vrow vrow sky130_fd_pr__pfet_01v8 w=1 l=0.18
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * col and col_b, column select

@@ -679,7 +679,7 @@ def draw_cds_sh(layout):
     d.label("met3", "vref", br.x0, y_vref - 0.25, br.x0 + 0.5, y_vref + 0.25)
     d.label("met3", "in", nr.x0 + 0.05, y_in - 0.25, nr.x0 + 0.55, y_in + 0.25)
     d.label("met1", "avss", ring_x + 0.075, ring_y + 0.075, ring_x + 0.335, ring_top - 0.075)
-    d.label("met1", "avdd", well_x + 0.075, y0 - 0.825, well_x + 0.335, top + 0.825)
+    d.label("met1", "vwell", well_x + 0.075, y0 - 0.825, well_x + 0.335, top + 0.825)
     d.label("met4", "cr_a", x_cra, low, x_cra + bus, low + 0.5)
     d.label("met3", "cr_b", x_crb, low, x_crb + bus, low + 0.5)
     d.label("met3", "cs_b", x_csb, low, x_csb + bus, low + 0.5)
