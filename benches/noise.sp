@@ -17,12 +17,12 @@ vavss avss 0 0
 * Each state is its own copy of the channel, with its own references, so no
 * copy adds noise to another's output (the capacitance probes at the end
 * share the transfer copy's bias and add less than 0.01% to its output).
-* With reset open nothing defines the
-* summing node at DC, so the transfer copy carries a noiseless 1 GH inductor
-* across Cf. A 10 GOhm resistor there would carry the leakage of the 127
-* unselected access switches (70 pA at 27 C) and would put the output 0.7 V
-* above VREF. The inductor resonates with Cf at 16 Hz, where the CDS weight
-* is 1e-8, and it is 1e9 times the impedance of Cf at 1 MHz.
+* With reset open nothing defines the summing node at DC, so the transfer
+* and deselect copies carry a noiseless 1 GH inductor across Cf. A 10 GOhm
+* resistor there would carry the leakage of the 127 unselected access
+* switches (70 pA at 27 C) and would put the output 0.7 V above VREF. The
+* inductor resonates with Cf at 16 Hz, where the CDS weight is 1e-8, and it
+* is 1e9 times the impedance of Cf at 1 MHz.
 
 * transfer state: row 0 selected, reset open, C_S tracking, C_R holding
 vvref vref_source 0 dc 0.5 ac 0
@@ -37,10 +37,12 @@ xota vref inn out vbn vbnc vbp vbpc avdd avss ctia_ota
 xfeedback inn out avss avdd avss ctia_feedback
 ldc inn out 1g
 xsample out vref avss avdd avss avss avdd cr_a cr_b cs_t cs_b avdd avss cds_sh
-cwire out avss 20f
+cwire out avss 10f
 
-* reset state at the moment the row opens: reset closed, C_R and C_S on the
-* output, row 0 still selected
+* the moment the previous row is deselected: reset open, C_R tracking the
+* output, C_S disconnected, row 0 still selected. The pixel keeps what the
+* integrating CTIA leaves on the bitline, so this copy too carries the 1 GH
+* inductor across Cf.
 vvref_r vref_source_r 0 dc 0.5 ac 0
 rvref_r vref_source_r vref_r 100
 cvref_r vref_r avss 10p
@@ -50,9 +52,10 @@ xbias_r ibias_r vbn_r vbnc_r vbp_r vbpc_r vbn_ro_r vbp_ro_r avdd avss bias_mirro
 xarray_r inn_r avdd avss avss avss avss avss avss avss avss avss avss avss vrow_r vref_r avss
 + pixel_array
 xota_r vref_r inn_r out_r vbn_r vbnc_r vbp_r vbpc_r avdd avss ctia_ota
-xfeedback_r inn_r out_r avdd avss avss ctia_feedback
-xsample_r out_r vref_r avdd avdd avss avdd avdd cr_a_r cr_b_r cs_t_r cs_b_r avdd avss cds_sh
-cwire_r out_r avss 20f
+xfeedback_r inn_r out_r avss avdd avss ctia_feedback
+ldc_r inn_r out_r 1g
+xsample_r out_r vref_r avdd avss avdd avdd avss cr_a_r cr_b_r cs_t_r cs_b_r avdd avss cds_sh
+cwire_r out_r avss 10f
 
 * readout amplifier in the column state: sample gates open, column switches
 * closed, 2 pF on the bus. Two noiseless 10 MOhm resistors only set the DC
@@ -122,7 +125,8 @@ xbus_c bus_in_c bus_out_c v0_b vref_b avdd avss bus_load
 save all
 op
 let ctia_out_op = v(out)
-print ctia_out_op
+let deselect_out_op = v(out_r)
+print ctia_out_op deselect_out_op
 
 ac lin 1 1meg 1meg
 let cf_f = abs(imag(i(vcf_b)))/(2*pi*1e6)
@@ -142,9 +146,9 @@ noise v(cs_t, cs_b) vvref dec 20 1k 1g
 setplot noise1
 wrdata ctia_spectrum.txt onoise_spectrum
 
-* photodiode of the selected row in the reset state: the CTIA's noise that
-* the pixel keeps when its row opens. The access switch's own part is
-* written beside the total, because hawser.noise counts it as kT Cser.
+* photodiode of the selected row as it is deselected: the CTIA's noise that
+* the pixel keeps. The access switch's own part is written beside the total,
+* because hawser.noise counts it as kT Cser.
 noise v(xarray_r.pd0) vvref_r dec 20 1 1g 1
 setplot noise3
 wrdata stored_spectrum.txt onoise_spectrum onoise.m.xarray_r.xcolumn.xaccess0.msky130_fd_pr__nfet_01v8

@@ -30,7 +30,7 @@ iprobe avss out dc 0 ac 0
 xfeedback inn out avss vrow avss ctia_feedback
 ldc inn out 1g
 xsample out vref avss vrow avss avss vrow cr_a cr_b cs_t cs_b vrow avss cds_sh
-cwire out avss 20f
+cwire out avss 10f
 
 * reset state: the same row still selected, reset closed, C_R and C_S tracking
 xarray_r inn_r avdd avss avss avss avss avss avss avss avss avss avss avss vrow vref avss
@@ -40,7 +40,7 @@ vprobe_r out_r ota_o_r dc 0 ac 1
 iprobe_r avss out_r dc 0 ac 0
 xfeedback_r inn_r out_r avdd avss avss ctia_feedback
 xsample_r out_r vref avdd vrow avss avdd vrow cr_a_r cr_b_r cs_t_r cs_b_r vrow avss cds_sh
-cwire_r out_r avss 20f
+cwire_r out_r avss 10f
 
 .control
 save v(out) v(ota_o) i(vprobe) v(out_r) v(ota_o_r) i(vprobe_r)

@@ -28,7 +28,7 @@ xota vref inn out vbn vbnc vbp vbpc avdd avss ctia_ota
 xfeedback inn out avss vrow avss ctia_feedback
 ldc inn out 1g
 xsample out vref avss vrow avss avss vrow cr_a cr_b cs_t cs_b vrow avss cds_sh
-cwire out avss 20f
+cwire out avss 10f
 
 .control
 save v(out) v(cs_t) v(cs_b)

@@ -3,7 +3,7 @@
 
 * reference: one finger of the CTIA sink at its density and resistor drop
 xref nr ibias sr avss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xrefc ibias vbnc nr avss sky130_fd_pr__nfet_01v8 w=14 l=1.5 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16
+xrefc ibias vbnc nr avss sky130_fd_pr__nfet_01v8 w=14 l=3 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16
 xrref sr avss avss sky130_fd_pr__res_high_po w=0.35 l=61.7
 
 * vbn through a 100 kOhm, 1 pF low-pass, so the sinks see less of the
@@ -50,7 +50,7 @@ xcvbpc vbpc avdd sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 * folding node voltage at which the sinks keep their output resistance
 xpnc pc vbp avdd avdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpncc vbnc vbpc pc avdd sky130_fd_pr__pfet_01v8 w=7 l=0.5 ad=2.03 as=2.03 pd=14.58 ps=14.58
-xdvbnc vbnc vbnc zn avss sky130_fd_pr__nfet_01v8 w=7 l=1.5 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xdvbnc vbnc vbnc zn avss sky130_fd_pr__nfet_01v8 w=7 l=3 ad=2.03 as=2.03 pd=14.58 ps=14.58
 xrnc zn avss avss sky130_fd_pr__res_high_po w=0.35 l=292
 xcvbnc vbnc avss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 .ends bias_mirror

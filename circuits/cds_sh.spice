@@ -2,17 +2,17 @@
 
 .subckt cds_sh in vref shr shs shs_b shr_bot shs_bot cr_a cr_b cs_t cs_b vwell avss
 
-* C_R, 4 x 750 fF
-xcr1 cr_a cr_b sky130_fd_pr__cap_mim_m3_1 w=19.08 l=19.08
-xcr2 cr_a cr_b sky130_fd_pr__cap_mim_m3_1 w=19.08 l=19.08
-xcr3 cr_a cr_b sky130_fd_pr__cap_mim_m3_1 w=19.08 l=19.08
-xcr4 cr_a cr_b sky130_fd_pr__cap_mim_m3_1 w=19.08 l=19.08
+* C_R, 4 x 1.0 pF
+xcr1 cr_a cr_b sky130_fd_pr__cap_mim_m3_1 w=19.08 l=25.85
+xcr2 cr_a cr_b sky130_fd_pr__cap_mim_m3_1 w=19.08 l=25.85
+xcr3 cr_a cr_b sky130_fd_pr__cap_mim_m3_1 w=19.08 l=25.85
+xcr4 cr_a cr_b sky130_fd_pr__cap_mim_m3_1 w=19.08 l=25.85
 
-* C_S, 4 x 750 fF
-xcs1 cs_t cs_b sky130_fd_pr__cap_mim_m3_1 w=19.08 l=19.08
-xcs2 cs_t cs_b sky130_fd_pr__cap_mim_m3_1 w=19.08 l=19.08
-xcs3 cs_t cs_b sky130_fd_pr__cap_mim_m3_1 w=19.08 l=19.08
-xcs4 cs_t cs_b sky130_fd_pr__cap_mim_m3_1 w=19.08 l=19.08
+* C_S, 4 x 1.0 pF
+xcs1 cs_t cs_b sky130_fd_pr__cap_mim_m3_1 w=19.08 l=25.85
+xcs2 cs_t cs_b sky130_fd_pr__cap_mim_m3_1 w=19.08 l=25.85
+xcs3 cs_t cs_b sky130_fd_pr__cap_mim_m3_1 w=19.08 l=25.85
+xcs4 cs_t cs_b sky130_fd_pr__cap_mim_m3_1 w=19.08 l=25.85
 
 * C_R top plate, NMOS only: it passes the reset level, about VREF. A PMOS
 * here, with its gate and n-well at AVDD, leaks the reset sample away
