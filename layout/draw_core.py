@@ -8,21 +8,23 @@ import klayout.db as db
 # Device sizes, in the schematics' own terms (w and l in um)
 SIZES = {
     # ctia_ota
-    "xtail":   dict(w=66, l=2, nf=33),
+    "xtail":   dict(w=70, l=2, nf=35),
     "xtailc":  dict(w=210, l=0.5, nf=14),
     "xin":     dict(w=80, l=1, nf=8),        # xin_p and xin_n
-    "xsink":   dict(w=54, l=2, nf=4),        # xsink1 and xsink2
-    "xrs":     dict(w=0.35, l=6),            # xrs1 and xrs2
-    "xcasn":   dict(w=30, l=1.5, nf=2),      # xcasn1 and xcasn2
+    "xsink":   dict(w=61, l=2, nf=4),        # xsink1 and xsink2
+    "xrs":     dict(w=0.35, l=5.23),         # xrs1 and xrs2
+    "xcasn":   dict(w=30, l=3, nf=2),        # xcasn1 and xcasn2
     "xload":   dict(w=16, l=2, nf=2),        # xload1 and xload2
     "xcasp":   dict(w=30, l=0.5, nf=2),      # xcasp1 and xcasp2
+    "xcore":   dict(w=19.08, l=38.8),
+    "xrcore":  dict(w=0.35, l=56),
     # ctia_feedback
     "xcf":     dict(w=6.92, l=6.92),
     "xrstn":   dict(w=0.42, l=0.15, nf=1),
     "xrstp":   dict(w=0.42, l=0.5, nf=1),
     # cds_sh
-    "xcr":     dict(w=19.08, l=19.08, units=4),
-    "xcs":     dict(w=19.08, l=19.08, units=4),
+    "xcr":     dict(w=19.08, l=25.85, units=4),
+    "xcs":     dict(w=19.08, l=25.85, units=4),
     "xnr":     dict(w=2, l=0.15, nf=1),
     "xns":     dict(w=2, l=0.15, nf=1),
     "xps":     dict(w=5, l=0.35, nf=1),
@@ -31,7 +33,7 @@ SIZES = {
 }
 
 # Strips of the tail, whose 2 um fingers would stack too tall in one
-TAIL_STRIPS = 3
+TAIL_STRIPS = 5
 
 LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
@@ -340,8 +342,9 @@ def to_edge(d, x, y, edge, net=None):
 
 def draw_ctia_ota(layout):
     """From the bottom: the PMOS in an n-tap ring on avdd (tail, tail cascode, loads, PMOS cascodes),
-    the NMOS in a p-tap ring (NMOS cascodes, sinks and their resistors), and the input pair on top
-    in its own n-well on the tail, where inn leaves at the top edge.
+    a p-tap ring (NMOS cascodes, the core capacitor, sinks and their resistors, with the core to out
+    resistor up its right side), and the input pair on top in its own n-well on the tail, where inn
+    leaves at the top edge.
 
     Every device is centred on x = 0, and the nets run vertically on met2 tracks at fixed x across
     the diffusions, with a via wherever a track crosses a strip of its own net.
@@ -350,6 +353,7 @@ def draw_ctia_ota(layout):
     tail, tailc, pair = SIZES["xtail"], SIZES["xtailc"], SIZES["xin"]
     sink, res, casn = SIZES["xsink"], SIZES["xrs"], SIZES["xcasn"]
     load, casp = SIZES["xload"], SIZES["xcasp"]
+    cap, rcore = SIZES["xcore"], SIZES["xrcore"]
     for one in (pair, sink, casn, load, casp):
         assert one["nf"] % 2 == 0, "paired devices need an even finger count"
     assert tail["nf"] % TAIL_STRIPS == 0, "the tail's fingers are split evenly over its strips"
@@ -357,7 +361,7 @@ def draw_ctia_ota(layout):
     def finger(size):
         return size["w"] / size["nf"]
 
-    widest = max(finger(tailc), finger(casp), finger(casn))
+    widest = max(finger(tailc), finger(casp), finger(casn), finger(sink))
     left = -widest / 2 - SPINE_GAP - SPINE - 0.35 - RING
 
     # tail, fingers across TAIL_STRIPS strips
@@ -386,25 +390,40 @@ def draw_ctia_ota(layout):
                 for unit in centroid(count)]
 
     cp = islands(d, "p", -finger(casp) / 2, loads[-1].top + ROW_GAP, finger(casp), casp["l"],
-                 cascode_layouts(casp["nf"] // 2, ("p1", "x"), ("p2", "out")))
+                 cascode_layouts(casp["nf"] // 2, ("p1", "x"), ("p2", "core")))
     pmos_top = cp[-1].top + RING + RING_GAP
     pmos_right = widest / 2 + ENDCAP + 0.35 + RING
     tap_ring(d, "n", left, 0.0, pmos_right, pmos_top)
 
-    # NMOS cascodes and sinks in a p-tap ring, the sinks' resistors to their right
+    # p-tap ring: NMOS cascodes, the core capacitor, then the sinks with their resistors to the right
     nmos_bottom = pmos_top + WELL_GAP
     cn = islands(d, "n", -finger(casn) / 2, nmos_bottom + RING + RING_GAP, finger(casn), casn["l"],
-                 cascode_layouts(casn["nf"] // 2, ("f1", "x"), ("f2", "out")))
+                 cascode_layouts(casn["nf"] // 2, ("f1", "x"), ("f2", "core")))
+
+    # core capacitor, taken off at its corner nearest the resistor
+    # f1, f2 and tail pass under it on met2, where its avss plate screens them from core. The
+    # core met3 below it keeps capm.11's 1.34 um.
+    y_core = cn[-1].top + 0.6
+    cap_x, cap_y = left + 0.755, y_core + 0.25 + 1.35
+    cap_at = (cap_x + cap["w"] - 0.44, cap_y + 0.44)
+    cap_island = mim(d, cap_x, cap_y, cap["w"], cap["l"], cap_at)
+    cap_top = cap_y + cap["l"]
+
     layouts = [(["s1", "f1", "s1"], ["L", "L"]) if unit == "A" else (["s2", "f2", "s2"], ["L", "L"])
                for unit in centroid(sink["nf"] // 2)]
-    sk = islands(d, "n", -finger(sink) / 2, cn[-1].top + ROW_GAP, finger(sink), sink["l"], layouts)
+    sk = islands(d, "n", -finger(sink) / 2, cap_top + 0.2 + ROW_GAP, finger(sink), sink["l"], layouts)
     # 0.6 um clear of the sinks, at the rpm's width and spacing
     res_x = [finger(sink) / 2 + 0.6 + 0.635, finger(sink) / 2 + 0.6 + 0.635 + 2.2]
     res_y = sk[-1].top - 0.5 - res["l"] - 4.16
     heads = [poly_resistor(d, x, res_y, res["l"], res["w"]) for x in res_x]
     y_s = [sk[-1].top + 0.6, sk[-1].top + 1.5]
-    nmos_top = y_s[1] + 0.25 + 0.6 + RING
-    nmos_right = res_x[1] + 0.635 + 0.3 + RING
+
+    # core to out resistor up the right side, its core head level with the core met3
+    rcore_x = res_x[1] + 2.2
+    rcore_heads = poly_resistor(d, rcore_x, y_core - 1.0, rcore["l"], rcore["w"])
+    rcore_top = y_core - 1.0 + rcore["l"] + 4.16
+    nmos_top = max(y_s[1] + 0.25 + 0.6, rcore_top + 0.2 + 0.3) + RING
+    nmos_right = rcore_x + 0.635 + 0.3 + RING
     tap_ring(d, "p", left, nmos_bottom, nmos_right, nmos_top)
 
     # input pair in one diffusion on its own well, dummies at the ends
@@ -426,7 +445,7 @@ def draw_ctia_ota(layout):
     track(d, "tail", 0.0, [ip, *nmos, *pmos, tc])
     ip.vias("tail", 0.0)
     d.box("via1", -0.075, well_bottom + 0.13, 0.075, well_bottom + 0.28)
-    # f, p and the loads' avdd at odd and even multiples of TRACK, x and out at two TRACK and on
+    # f, p and the loads' avdd at odd and even multiples of TRACK, x and core at two TRACK and on
     # the line of the loads' gate spine, which the x track runs down to
     x_gate = -finger(load) / 2 - SPINE_GAP - SPINE / 2
     assert finger(load) / 2 > 3 * TRACK + 0.3 and finger(pair) / 2 > 3 * TRACK + 0.3, "tracks need wider fingers"
@@ -437,7 +456,7 @@ def draw_ctia_ota(layout):
         track(d, "p2", -x, pmos)
     for x in (x_gate, -2 * TRACK):
         track(d, "x", x, cn + cp)
-        track(d, "out", -x, cn + cp)
+        track(d, "core", -x, cn + cp, None, y_core + 0.185)
     d.box("met2", x_gate - STRAP / 2, loads[0].y0, x_gate + STRAP / 2, cp[0].y0)
     gate_track(d, loads, "L")
     for x in (-2 * TRACK, 2 * TRACK):
@@ -471,6 +490,19 @@ def draw_ctia_ota(layout):
     y_low = heads[0][0][0] + 0.3
     d.box("met1", res_x[0] - 0.125, y_low - 0.13, nmos_right - 0.075, y_low + 0.13)
 
+    # core: cascode drains, capacitor top plate and the resistor's lower head
+    for x in (-x_gate, 2 * TRACK):
+        via2(d, x, y_core)
+    d.box("met3", 2 * TRACK - 0.25, y_core - 0.25, rcore_x + 0.25, y_core + 0.25)
+    stack(d, rcore_x, y_core, 3)
+    via3(d, cap_at[0], y_core)
+    d.box("met4", cap_at[0] - 0.25, y_core, cap_at[0] + 0.25, cap_island[1] + 0.1)
+
+    # capacitor's avss plate to the ring on the left
+    d.box("met3", left - 0.05, cap_y - 0.2, cap_x, cap_top + 0.2)
+    for y in (cap_y + 1.0, cap_y + cap["l"] / 2, cap_top - 1.0):
+        stack(d, left + 0.205, y, 3)
+
     # avdd of the loads to the ring, across the middle of the islands
     y_avdd = (loads[0].top + loads[1].y0) / 2
     for x in (-2 * TRACK, 2 * TRACK):
@@ -489,10 +521,9 @@ def draw_ctia_ota(layout):
     to_edge(d, x, (tc.y0 + tc.top) / 2, left, "vbpc")
     x = tl.spine_strap("L")
     to_edge(d, x, (tl.y0 + tl.top) / 2, left, "vbp")
-    y_out = nmos_bottom + 0.205
-    for x in (-x_gate, 2 * TRACK):
-        via2(d, x, y_out)
-    d.box("met3", 2 * TRACK, y_out - 0.25, nmos_right, y_out + 0.25)
+    y_out = rcore_heads[1][1] - 0.3
+    stack(d, rcore_x, y_out, 3)
+    d.box("met3", rcore_x - 0.25, y_out - 0.25, nmos_right, y_out + 0.25)
     d.label("met3", "out", nmos_right - 0.5, y_out - 0.25, nmos_right, y_out + 0.25)
 
     # input gates up to the top edge
