@@ -1,6 +1,6 @@
 cds_ratio: C_R and C_S with their wiring, plate to plate with every gate open
 
-vavdd avdd 0 {vdd}
+vwell vwell 0 {vdd}
 vavss avss 0 0
 vin in 0 0.9
 vvref vref 0 0.5
@@ -13,7 +13,7 @@ vcr_a cr_a 0 dc 0.5 ac 1
 vcr_b cr_b 0 dc 0.5
 vcs_t cs_t 0 dc 0.5 ac 0
 vcs_b cs_b 0 dc 0.5
-xsample in vref shr shs shs_b shr_bot shs_bot cr_a cr_b cs_t cs_b avdd avss cds_sh
+xsample in vref shr shs shs_b shr_bot shs_bot cr_a cr_b cs_t cs_b vwell avss cds_sh
 
 * one top plate driven at a time, so coupling across the two is left out
 .control

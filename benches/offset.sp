@@ -10,7 +10,7 @@ offset: a dark pixel with dark neighbours through the whole channel, first frame
 .control
 save v(out) v(col) v(row0) v(avdd_clean) v(bus_in) v(bl) v(xarray.pd0)
 + v(xchannel.cs_t) v(xchannel.cs_b) v(xchannel.cr_a) v(xchannel.cr_b)
-tran 2n 14.7u
+tran 2n 16.3u
 let half = v(avdd_clean)[0]/2
 meas tran dark_0 find v(out) when v(col)=$&half fall=1
 meas tran dark_1 find v(out) when v(col)=$&half fall=2

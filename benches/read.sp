@@ -5,14 +5,14 @@ read: dark, full-scale and dark pixels through the whole channel, then two stead
 * default exposure (8 rows) is longer than this frame, so each row is exposed
 * for one frame. The second frame reads row 0 again, then row 1 with col held
 * 3 us, against which the end of the 2.5 us slot is judged.
-.param q0=0 q1=70f q2=0 q_rest=70f t_frame=17.1u
+.param q0=0 q1=70f q2=0 q_rest=70f t_frame=19.5u
 .model seq_logic d_cosim simulation="ivlng" delay=10p
 + sim_args=["$ROOT/build/sequencer/readout_sequencer_cosim.vvp" "+write0=1:3:0"
-+ "+write1=18:306:4" "+write2=19:307:4" "+write3=3:310:4"]
++ "+write1=18:346:4" "+write2=19:347:4" "+write3=3:350:4"]
 
 .control
 save v(out) v(col) v(avdd_clean) vavdd#branch
-tran 2n 32.3u
+tran 2n 36.3u
 let half = v(avdd_clean)[0]/2
 
 * outputs at the end of each column slot

@@ -3,7 +3,7 @@
 
 * Levels the column samples (vr, vs) and the column slot (t_col to t_col_end);
 * the sample edges follow the sequencer's register defaults
-.param vr=0.5 vs=0.5 t_col=3.12u t_col_end=6.12u
+.param vr=0.5 vs=0.5 t_col=3.92u t_col_end=6.92u
 
 * supplies, references and bias
 vavdd avdd 0 {vdd}
@@ -19,15 +19,15 @@ xbias ibias vbn vbnc vbp vbpc vbn_ro vbp_ro avdd avss bias_mirror
 
 * CTIA output, held at the reset level and stepped to the signal level
 * while C_S tracks, through about the closed-loop CTIA's output resistance
-vctia ctia_source avss pwl(0 {vr} 1.3u {vr} 1.4u {vs})
+vctia ctia_source avss pwl(0 {vr} 2.1u {vr} 2.2u {vs})
 rctia ctia_source ctia 1k
 
 * logic edges, 1 ns through the 2 kOhm source impedance of the sequencer's outputs
-vshr shr_a avss pwl(0 {vdd} 1.14u {vdd} 1.141u 0)
-vshr_bot shr_bot_a avss pwl(0 {vdd} 1.12u {vdd} 1.121u 0)
-vshs shs_a avss pwl(0 {vdd} 0.42u {vdd} 0.421u 0 1.24u 0 1.241u {vdd} 2.72u {vdd} 2.721u 0)
-vshs_bot shs_bot_a avss pwl(0 {vdd} 0.40u {vdd} 0.401u 0 1.22u 0 1.221u {vdd} 2.70u {vdd} 2.701u 0)
-vbus_rst bus_rst_a avss pwl(0 {vdd} 3.10u {vdd} 3.101u 0 {t_col_end+20n} 0 {t_col_end+21n} {vdd})
+vshr shr_a avss pwl(0 {vdd} 1.94u {vdd} 1.941u 0)
+vshr_bot shr_bot_a avss pwl(0 {vdd} 1.92u {vdd} 1.921u 0)
+vshs shs_a avss pwl(0 {vdd} 1.22u {vdd} 1.221u 0 2.04u 0 2.041u {vdd} 3.52u {vdd} 3.521u 0)
+vshs_bot shs_bot_a avss pwl(0 {vdd} 1.20u {vdd} 1.201u 0 2.02u 0 2.021u {vdd} 3.50u {vdd} 3.501u 0)
+vbus_rst bus_rst_a avss pwl(0 {vdd} 3.90u {vdd} 3.901u 0 {t_col_end+20n} 0 {t_col_end+21n} {vdd})
 vcol col_a avss pwl(0 0 {t_col} 0 {t_col+1n} {vdd} {t_col_end} {vdd} {t_col_end+1n} 0)
 rshr shr_a shr_in 2k
 rshr_bot shr_bot_a shr_bot_in 2k

@@ -1,13 +1,13 @@
 readout_offset: input offset of the readout amplifier in the column state, dark column
 .include readout_column.spice
 * col is held 3 us, past any slot length, so the figure is the settled offset
-.param vr=0.5 vs=0.5 t_col=3.12u t_col_end=6.12u
+.param vr=0.5 vs=0.5 t_col=3.92u t_col_end=6.92u
 
 .control
 set num_threads=1
 option reltol=1e-4
 save v(out) v(col) v(avdd) v(bus_in) v(vref) v(v0) v(cs_t) v(cs_b) v(cr_a) v(cr_b)
-tran 1n 6.2u
+tran 1n 7.0u
 let half = v(avdd)[0]/2
 meas tran t_col_on when v(col)=$&half rise=1
 meas tran t_col_off when v(col)=$&half fall=1

@@ -2,16 +2,16 @@ readout_step: column-state settling of the readout amplifier after a 0.75 V step
 .include readout_column.spice
 
 * Vs - Vr = 0.9 V puts the output at 1.25 V, 0.75 V above the bus reset level
-.param vr=0.5 vs=1.4 t_col=3.12u t_col_end=6.12u
+.param vr=0.5 vs=1.4 t_col=3.92u t_col_end=6.92u
 
 .control
 set num_threads=1
 option reltol=1e-4
 save v(out) v(col) v(avdd) vamp_supply#branch
-tran 1n 6.2u
+tran 1n 7.0u
 let half = v(avdd)[0]/2
 meas tran t_col_on when v(col)=$&half rise=1
-meas tran out_start find v(out) at=3.0u
+meas tran out_start find v(out) at=3.8u
 let t_1us = t_col_on + 1u
 let t_2us = t_col_on + 2u
 let t_2p5us = t_col_on + 2.5u
@@ -31,7 +31,7 @@ meas tran t_last when out_error=0.5m cross=last
 let t_settle_us = (t_last - t_col_on)*1e6
 
 * supply current of the amplifier in the bus reset before the column
-meas tran amp_supply avg vamp_supply#branch from=2.0u to=3.0u
+meas tran amp_supply avg vamp_supply#branch from=2.8u to=3.8u
 let amp_current_ua = amp_supply*1e6
 print step_v error_1us_mv error_2us_mv error_2p5us_mv t_settle_us amp_current_ua
 .endc

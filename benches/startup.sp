@@ -7,13 +7,13 @@ startup: AVDD ramps from 0, then a dark and a full-scale read, and both again in
 * reset with all 128 row lines on row_rail, and reads frames of two rows (dark,
 * full scale). The second frame is the steady-state reference for the step.
 .param supply_start=0 t_ramp=10u t_logic=25u
-.param q0=0 q1=70f q_rest=0 t_on=29.5u t_off=30.4u t_frame=11.4u
+.param q0=0 q1=70f q_rest=0 t_on=30u t_off=30.9u t_frame=13u
 .model seq_logic d_cosim simulation="ivlng" delay=10p
 + sim_args=["$ROOT/build/sequencer/readout_sequencer_cosim.vvp" "+write0=1:2:0"]
 
 .control
 save v(out) v(col) v(avdd_clean)
-tran 2n 51.2u
+tran 2n 54.4u
 let half = vecmax(v(avdd_clean))/2
 meas tran dark_0 find v(out) when v(col)=$&half fall=1
 meas tran full_1 find v(out) when v(col)=$&half fall=2

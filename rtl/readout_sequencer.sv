@@ -60,8 +60,8 @@ module readout_sequencer (
 
     // listed from register 19 down to register 0
     localparam logic [REGS*12-1:0] DEFAULTS = {
-        12'd282, 12'd281, 12'd156, 12'd155, 12'd138, 12'd136, 12'd135, 12'd62, 12'd61, 12'd60,
-        12'd57, 12'd56, 12'd22, 12'd21, 12'd20, 12'd30, 12'd285, 12'd8, 12'd128, 12'd160
+        12'd322, 12'd321, 12'd196, 12'd195, 12'd178, 12'd176, 12'd175, 12'd102, 12'd101, 12'd100,
+        12'd97, 12'd96, 12'd62, 12'd61, 12'd60, 12'd70, 12'd325, 12'd8, 12'd128, 12'd160
     };
 
     typedef enum logic [1:0] {GLOBAL, IDLE, READ, CLOSE} state_t;

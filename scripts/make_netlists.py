@@ -124,10 +124,10 @@ def channel_read():
 
 
 # Read k starts (tick 0) at FIRST_READ_S + k READ_PERIOD_S: rst_n rises at 30 ns, the first clock
-# edge after it (45 ns) starts the global reset of 160 clocks, and a read is 285 clocks.
+# edge after it (45 ns) starts the global reset of 160 clocks, and a read is 325 clocks.
 FIRST_READ_S = 3.245e-6
-READ_PERIOD_S = 5.7e-6
-COLUMN_END_S = 5.62e-6
+READ_PERIOD_S = 6.5e-6
+COLUMN_END_S = 6.42e-6
 
 # register addresses, as in rtl/readout_sequencer.sv
 N_ROWS = 1
