@@ -142,3 +142,42 @@ Systematic offset of the readout amplifier
 ------------------------------------------
 
 The readout amplifier of the third noise and offset attempt (mirror load 5/20 at 0.34 V of overdrive, LVT driver 16/1) had -2.8 mV of systematic input offset at tt and -4.3 mV at ff_hot, which the charge flip doubles on every read: the dark output came to -10.3 mV against VZ at tt with the core extracted, past the start-up row's 10 mV. The mirror node sat 0.26 V above the driver's gate, so the two halves of the pair and of the mirror ran at different drain voltages. A 10/10 mirror (the same area) brings the node to within 0.08 V of the driver's gate: the systematic offset falls to -0.75 mV, the offset sigma of the block bench to 0.41 mV (30 samples, tt), and the bus-reset phase margin at ff_hot rises from 65 to 69 degrees. The mirror's higher gm costs noise: at tt and 70 C the readout part rises from 70.6 to 81.6 e- and the bus-reset part from 75.5 to 82.6 e- (noise bench, schematic readout amplifier, extracted core).
+
+CTIA noise, attempts two and three
+----------------------------------
+
+The first attempt, the sequence's own correction (the previous row deselected after the CTIA leaves reset, noise bench in that state), brought the stored part from 106 to 62 e- and the read noise from 286 to 273 e- at tt and 70 C (282 e- at ss). Within the CTIA part the input pair carried 47% of the power, the degenerated sinks 35%, the load mirror 8% and the tail-bias path 5%. More sink degeneration was tried and dropped: the tail reference shares ibias, so a larger reference resistor also moved the tail current and the fold node, and the gain with the output at 0.5 V fell to 60 dB at ss_hot.
+
+Attempt two raised C_R and C_S to 4 pF and put a second pole in the CTIA (1 pF of MIM on an inner node ``core`` and a high-po resistor from ``core`` to out). With the loop near critical damping a step settles to 0.5 mV of 0.7 V in about 4.8 time constants instead of 7.2 for one pole, so the capacitance can grow by half for the same settling. It gave 247.9 e- at tt and 257.5 e- at ss, but settled in 1.575 us at ff_hot: the damping goes as 1/(beta Gm R), and beta (Cf), Gm and R all move together, by 1.7 times from ff_hot to ss_cold, so at ff_hot the loop was overdamped and a 170 ns real root set the settling.
+
+Attempt three raised the cascode branch from 2.5 to 3.9 uA (about 0.5 us of the settling is slew at twice that current into the load), added 1.9 uA to the tail, made the second pole 1.5 pF and 57 kOhm, and moved the NMOS cascodes to l=3 to keep the DC gain above 70 dB with the extra sink current. It gave 247.3 e- at tt, 256.9 e- at ss and 237.1 e- at ff_hot with the readout amplifier of the first landing, settling in 0.91 to 1.35 us. Its costs are a reset-state phase margin of 38 to 40 degrees, 4.5 uA more in the CTIA and 4,700 um2 of MIM. C_R and C_S stop at 4 pF because at 4.5 pF the readout amplifier overshoots after slewing on the over-range reads and the swing falls to 0.73 V at ss_cold. Figures from the noise, settle, ota_loop and psrr benches at every corner on the schematics.
+
+Readout amplifier noise and offset, attempts one to three
+---------------------------------------------------------
+
+Offset storage during the bus reset was ruled out first. The storage node keeps the loop's wideband noise when the reset opens, and that sample reaches the output at 1/beta, about 2.5 times the column-state noise power, which would have taken the readout part to about 180 e-. So the offset is bought with area. Attempt one (larger LVT pair, LVT driver, 5.2 pF of Miller capacitance) gave 0.55 to 0.61 mV of input offset sigma and 64 to 79 e-. Attempt two (2000 um2 a side at L=3, a 5/20 mirror, 16 kOhm nulling resistor) gave 0.39 to 0.51 mV, the worst at ff_hot, where the pair was short of drain headroom and the tail current's own spread through the vbp and vbn_ro mirrors (7% sigma) turned into offset. Attempt three fed the tail and output units from a half-width copy of the sink reference on vbn: 0.46 to 0.47 mV, 62 to 80 e-, phase margin 65 degrees or more in both states, and settling to 0.5 mV in at most 2.34 us at ss_hot. That needs a 2.5 us column slot, which the sequencer now has. The bus input capacitance rose from 2.1 to 4.7 pF, and the column-state feedback factor fell from 0.37 to 0.28 with 3 pF sample capacitors. Figures from the readout_offset (30 samples), readout_step, buffer_loop and noise benches on the schematics.
+
+The bus keeps the loop's noise when its reset opens
+---------------------------------------------------
+
+The third readout attempt found a part that the noise estimate had left out. When the bus reset opens, bus_in holds the amplifier's wideband noise from the unity-gain loop (83 uV at ss, flat at 27 nV/rtHz to about 5 MHz), and col then hands that charge to the output at C_bus/C_S. With the 2000 um2 pair it was 75.5 e- at tt with 3 pF sample capacitors. The noise bench now has a bus-reset state, and hawser.noise adds its sample as bus_reset_noise_e. With 4 pF sample capacitors it is 61 to 64 e-.
+
+Sample capacitors recharged in a 0.4 us reset phase
+---------------------------------------------------
+
+With the CTIA's second pole and 4 pF sample capacitors, the first start-up run read its second-frame full-scale step 12 to 39 mV above the first frame's. At each row's reset the capacitors come back to the CTIA still holding the previous column's flipped charge (up to 0.55 V across C_S after a bright read). The CTIA in reset slews 8 pF at about 1 V/us and then rings (38 degrees of margin in the reset state), so when reset opened at 0.4 us the bitline was still 20 to 130 mV off VREF. The integrating CTIA pulled that back, the previous row's pixel was deselected at the wrong level, and the next read of that row carried it. The reset phase now lasts 1.2 us (every later edge moves by 40 clocks, and a row read takes 325 clocks). The bitline is within 0.5 mV by then, and the start-up step error at ss_hot fell from -39 mV to 0.45 mV (start-up bench, schematics). In a product row of 128 column slots the extra 0.8 us is 0.2% of the row.
+
+Tail current with many fingers in the sign-off runs
+---------------------------------------------------
+
+The note on the first landing's 33-finger tail was made without ngspice's HSPICE compatibility mode, in which the kit gives a finger of a multi-finger pfet 15% less current than a lone finger. Signoff runs with that mode set, and there a w=70 nf=35 pfet and 35 separate w=2 fingers give the same 34.0 uA (tt, 1.8 V, gate at 0.65 V). The drawn tail, extracted as 35 separate fingers, therefore simulates as its schematic does. The tail carries 33 uA and each cascode branch 3.9 uA.
+
+Supply rejection through the sample and reset gates
+---------------------------------------------------
+
+With the core extracted the supply rejection at ff_hot was 38.6 dB. Moving each group of AVDD connections onto a separate source in a copy of the run showed the CTIA with its bias at 41.5 dB, the sample-and-hold and reset gates at 50.5 dB (3.3 mV/V: C_S's PMOS n-well, the on shs and shs_bot gates and the off rst_b gate) and the row rail at 64.5 dB, adding in phase. The gates that touch the signal while the CTIA integrates (rst_b, shs, shs_b, shs_bot) now take their high level from vrow, the row drivers' filtered rail, and C_S's PMOS n-well sits on vrow too. That gave 41.1 dB at ff_hot on the extracted core of the first cut, and 42.5 dB with the second cut's core.
+
+Drawing the core
+----------------
+
+The first LVS of ctia_ota shorted x and out to the fold nodes: tracks placed at fractions of the finger width landed on each other, and every track now sits on a fixed 1.2 um pitch. The first DRC found implant spacing between stacked device islands, so each stack takes one implant box. Magic counts met4 over a capm as plate-to-plate capacitance (4.4 fF on a bare Cf-sized unit), so each top plate is taken off through one small via3 cluster under a met4 island (0.25 fF). Cf with its wiring reads 101.4 fF at tt against 100.2 fF on the schematic, which costs 1.2% of the conversion gain, and 115.9 fF at ss, just over the plan's 115 fF (the block configuration judges Cf at tt and prints the corners as a stretch row). Most of the supply rejection that the extraction costs is the fringe of the amplifier's source and drain strips to their own gates along 10 to 15 um fingers (x to vbnc 3.4 fF is the largest), which any finger layout of these devices has.
