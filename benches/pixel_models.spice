@@ -7,10 +7,11 @@
 * 0.1 V forward biased, where its sidewall capacitance changes form. So the
 * photocurrent rolls off near 80 mV forward: an over-range pixel saturates
 * there instead of at the 0.4 V or so of silicon. Above 0 V it loses nothing.
-.subckt photodiode pd avss params: q=0 t_on=3.35u t_off=4.25u t_frame=1
-xjunction avss pd sky130_fd_pr__diode_pw2nd_05v5 area=169 perim=52
+* count photodiodes alike in parallel, q each
+.subckt photodiode pd avss params: q=0 t_on=3.35u t_off=4.25u t_frame=1 count=1
+xjunction avss pd sky130_fd_pr__diode_pw2nd_05v5 area={169*count} perim={52*count}
 vwindow window avss pulse(0 1 {t_on} 1n 1n {t_off-t_on-1n} {t_frame})
-bphoto pd avss i={q/(t_off-t_on)}*v(window)*max(1-exp(-(v(pd,avss)+0.08)/0.01), 0)
+bphoto pd avss i={count*q/(t_off-t_on)}*v(window)*max(1-exp(-(v(pd,avss)+0.08)/0.01), 0)
 .ends photodiode
 
 * 1.9 mm of 0.3 um metal 2: 0.4 pF and 800 Ohm in eight sections

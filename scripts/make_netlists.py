@@ -43,7 +43,7 @@ def pixel_array():
     text.append("* bitline: switches at the far end, 0.4 pF of wire to the amplifier")
     text.append("xwire bl inn avss bitline_wire")
     selects = [f"sel{row}" if row < READ_ROWS else "sel_rest" for row in range(ROWS)]
-    diodes = [f"pd{row}" for row in range(ROWS)]
+    diodes = [f"pd{row}" if row < READ_ROWS else "pd_rest" for row in range(ROWS)]
     text.append(wrapped(["bl", *selects, *diodes, "avss", "pixel_column"], "xcolumn"))
     text.append("")
     text.append("* row lines read in turn, each with its full line load")
@@ -58,8 +58,8 @@ def pixel_array():
     text.append("* photodiodes")
     text += [f"xdiode{row} pd{row} avss photodiode q={{q{row}}} t_on={{t_on}} t_off={{t_off}} t_frame={{t_frame}}"
              for row in range(READ_ROWS)]
-    text += [f"xdiode{row} pd{row} avss photodiode q={{q_rest}} t_on={{t_on}} t_off={{t_off}}"
-             for row in range(READ_ROWS, ROWS)]
+    text.append(f"* the other {ROWS - READ_ROWS} rows are alike in every bench, so their photodiodes are one junction")
+    text.append(f"xdiode_rest pd_rest avss photodiode q={{q_rest}} t_on={{t_on}} t_off={{t_off}} count={ROWS - READ_ROWS}")
     text += [".ends pixel_array", ""]
     return "\n".join(text)
 
