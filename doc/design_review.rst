@@ -186,3 +186,41 @@ The first landing was read as netlists and waveforms and three questions were se
      - breaks the next row at ff_hot
      - rst closes two clocks after the signal sample and stays closed through the column slot.
      - Icarus frame test; read bench (history_mv)
+
+Changes to the plan found in simulation, second landing
+-------------------------------------------------------
+
+These cases failed the plan as revised above when the repairs, the noise and offset attempts and the drawn core were simulated together (the benches named in the last column, at the sign-off corners). Each fix changes the sequence, the bias plan or a block's ports, so each was worked through by hand against the rest of the channel before it went in.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 30 18
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - With 4 pF sample capacitors and the CTIA's second pole, the capacitors come back to the CTIA at each row's reset holding the previous column's flipped charge, and the CTIA in reset slews 8 pF and rings. In 0.4 us of reset the bitline is left 20 to 130 mV off VREF, the previous row's pixel is deselected at that level, and the second-frame step differs from the first by 12 to 39 mV.
+     - breaks steady-state reads
+     - The reset phase lasts 1.2 us (t_rst_off 60) and every later edge moves by 40 clocks: a row read is 325 clocks with one column slot.
+     - start-up bench (startup_step_mv); read bench (dark_70c_mv, history_mv)
+   * - The readout amplifier needs 2.3 us in the column state to settle to 0.5 mV once its offset is bought with area (4.7 pF on bus_in, feedback factor 0.28 with 3 pF capacitors).
+     - breaks column settling
+     - The column slot is 2.5 us (125 clocks).
+     - read bench (column_settle_mv); readout_step bench
+   * - Offset storage in the bus reset would leave the loop's wideband noise on the storage node, which reaches the output at 1/beta, about 180 e- of readout noise.
+     - breaks noise
+     - The readout amplifier's offset is bought with area (2000 um2 a side), and its systematic offset is held small by a 10/10 mirror.
+     - readout_offset bench; offset row
+   * - The bus keeps the loop's noise when the bus reset opens, and col hands it to the output at C_bus/C_S. The plan's noise budget has no such part.
+     - breaks noise as budgeted
+     - Counted in the read noise as bus_reset_noise_e. It is 57 to 64 e- with 4 pF sample capacitors.
+     - noise bench
+   * - The bias lines take about 12 us after AVDD to settle, because the reference's cascode gate comes last in the chain of 1 uA branches with their decoupling capacitors.
+     - breaks the first frame after power-up
+     - The logic is held in reset for 15 us after AVDD is up (the wake-up time), and the start-up bench releases it then.
+     - start-up bench
+   * - With the core extracted, the supply rejection at ff_hot was 38.6 dB: the sample-and-hold and reset gates coupled 3.3 mV/V of AVDD at 1 MHz into the stored signal, in phase with the CTIA's own.
+     - breaks psrr
+     - rst_b, shs, shs_b and shs_bot take their high level from vrow (phase_driver has a vrow port), and C_S's PMOS n-well sits on vrow (cds_sh port vwell).
+     - psrr bench on the extracted core
