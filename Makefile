@@ -40,12 +40,12 @@ read: build
 
 # each block's shortest bench once at the crossings of the ranges, outside CI
 CROSSING_BENCHES := switch_ron ota_loop psrr buffer_loop read
-CROSSING_CORNERS := ss_cold_nominal_rc ff_hot_low_supply ss_low_rc ff_high_rc
+CROSSING_CORNERS := ss_cold_nominal_rc,ff_hot_low_supply,ss_low_rc,ff_high_rc
 crossings: build
 	mkdir -p build/crossings
-	@for bench in $(CROSSING_BENCHES); do for corner in $(CROSSING_CORNERS); do \
-	    signoff sim signoff/crossings.toml $$bench --corner $$corner 2>&1 | tee build/crossings/$$bench.$$corner.log | head -1; \
-	done; done
+	@for bench in $(CROSSING_BENCHES); do \
+	    signoff sim signoff/crossings.toml $$bench --corner $(CROSSING_CORNERS) -j 4 2>&1 | tee build/crossings/$$bench.log; \
+	done
 
 signoff: build
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
