@@ -130,59 +130,59 @@ The first landing was read as netlists and waveforms and three questions were se
      - Severity
      - Fix
      - Covered by
-   * - Every frame started with a global reset and at most 511 clocks of exposure, so row 0 was exposed about 1.4 us and row 127 about 530 us.
+   * - Finding 14. Every frame started with a global reset and at most 511 clocks of exposure, so row 0 was exposed about 1.4 us and row 127 about 530 us.
      - breaks the function
      - Rolling frames: one global reset after rst_n and on request, and each read resets its own row. A reset pointer sets the exposure.
      - Icarus frame test (two frames and more of four rows, exposures of 0 and 2 rows, every exposure equal and as set)
-   * - The offset bench read a pixel whose level was set when all 128 rows opened together at the end of the global reset. The bitline dips on that edge and each switch turns off at its own point of the dip.
+   * - Finding 15. The offset bench read a pixel whose level was set when all 128 rows opened together at the end of the global reset. The bitline dips on that edge and each switch turns off at its own point of the dip.
      - breaks offset as measured
      - offset_mv judges a second read of the row, after its own reset, and first_frame_offset_mv is printed beside it.
      - offset bench
-   * - The bench drove rows 11 to 127 from one driver with no row-line load, so a global reset drew about 6 pF from row_rail where the array draws 68 pF.
+   * - Finding 16. The bench drove rows 11 to 127 from one driver with no row-line load, so a global reset drew about 6 pF from row_rail where the array draws 68 pF.
      - bench too kind
      - The shared driver is 117 drivers in parallel and carries the line load of 117 rows.
      - start-up bench; first_frame_offset_mv
-   * - The row opened during the next read's reset, where the reset switch, the wire and the sample switches leave their kT/C on the bitline, and the pixel kept it (106 e- at tt and 70 C).
+   * - Finding 17. The row opened during the next read's reset, where the reset switch, the wire and the sample switches leave their kT/C on the bitline, and the pixel kept it (106 e- at tt and 70 C).
      - breaks noise
      - The previous row is deselected at 0.60 us, after the CTIA leaves reset, while C_R tracks.
      - noise bench (stored_noise_e); sequencer frame test
-   * - The rest of the noise: the CTIA's input pair and degenerated sinks, and the readout amplifier's mirror, nulling resistor and driver.
+   * - Finding 18. The rest of the noise: the CTIA's input pair and degenerated sinks, and the readout amplifier's mirror, nulling resistor and driver.
      - breaks noise
      - Attempts two and three in the design notes.
      - noise row
-   * - The NMOS reset switch took about 2 us to bring the CTIA down from its high rail, and every bench hid that with an initial condition on the bitline.
+   * - Finding 19. The NMOS reset switch took about 2 us to bring the CTIA down from its high rail, and every bench hid that with an initial condition on the bitline.
      - breaks start-up
      - The reset gate is an NMOS and a PMOS whose n-well sits on the CTIA output. No bench has an initial condition on any node, and a start-up bench ramps AVDD from 0.
      - start-up bench (startup_dark_mv, startup_step_mv)
-   * - At the end of a 1 us column slot the full-scale output was still moving, and no figure showed it.
+   * - Finding 20. At the end of a 1 us column slot the full-scale output was still moving, and no figure showed it.
      - costs accuracy
-     - The read bench holds col for 3 us on a second full-scale read and prints column_settle_mv against the end of the 1 us slot.
+     - The read bench holds col for 3 us on a second full-scale read and prints column_settle_mv against the end of the column slot (2.5 us since the second landing).
      - read bench (column_settle_mv, a row of the project's own)
-   * - Nothing showed what C_R and C_S lose while the other 127 columns of a row are read.
+   * - Finding 21. Nothing showed what C_R and C_S lose while the other 127 columns of a row are read.
      - unmeasured
      - The settle bench holds a 200% pixel's samples for 133 us with the clock stopped and prints hold_droop_mv.
      - settle bench (hold_droop_mv)
-   * - With exposure equal to the frame, the photodiode's own dark current (25.9 pA at 70 C) fills the pixel several times over in a product frame of about 17 ms.
+   * - Finding 22. With exposure equal to the frame, the photodiode's own dark current (25.9 pA at 70 C) fills the pixel several times over in a product frame of about 17 ms.
      - breaks the function at 70 C
      - The reset pointer makes the exposure a register (8 rows by default).
      - Icarus frame test; read bench (dark_70c_mv)
-   * - A global reset raises all 128 row lines at once, which pulls row_rail to about 1.3 V at tt, and a 1.2 us global reset left the pixels short of VREF at ss_cold.
+   * - Finding 23. A global reset raises all 128 row lines at once, which pulls row_rail to about 1.3 V at tt, and a 1.2 us global reset left the pixels short of VREF at ss_cold.
      - breaks the first frame
      - The global reset lasts 160 clocks (3.2 us), and the benches load row_rail with all 128 row lines.
      - start-up bench (dark output and step)
-   * - Over-range light drives the CTIA output toward AVDD, where an LVT PMOS on C_R's top plate leaks the reset sample away, so a saturated pixel reads dark.
+   * - Finding 24. Over-range light drives the CTIA output toward AVDD, where an LVT PMOS on C_R's top plate leaks the reset sample away, so a saturated pixel reads dark.
      - breaks the function
      - C_R's top-plate gate is NMOS only.
      - settle bench (hold_droop_mv with a 200% pixel)
-   * - The readout amplifier's offset (0.80 mV at its input) is doubled by the charge flip and is most of the offset sigma.
+   * - Finding 25. The readout amplifier's offset (0.80 mV at its input) is doubled by the charge flip and is most of the offset sigma.
      - breaks offset as budgeted
      - See the readout amplifier in the design notes.
      - offset row
-   * - The readout amplifier's noise at 15 uA and a 1 us slot is near its floor.
+   * - Finding 26. The readout amplifier's noise at 15 uA and a 1 us slot is near its floor.
      - breaks noise or power
      - See the readout amplifier in the design notes.
      - noise row, readout part; column_settle_mv
-   * - With the CTIA out of reset through a whole product row of 128 columns, the bitline leakage of bright neighbours integrates to its rail.
+   * - Finding 27. With the CTIA out of reset through a whole product row of 128 columns, the bitline leakage of bright neighbours integrates to its rail.
      - breaks the next row at ff_hot
      - rst closes two clocks after the signal sample and stays closed through the column slot.
      - Icarus frame test; read bench (history_mv)
