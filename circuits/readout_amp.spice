@@ -47,11 +47,13 @@ xib8 stage1 inp tail avdd sky130_fd_pr__pfet_01v8_lvt w=67 l=3 ad=19.43 as=19.43
 xib9 stage1 inp tail avdd sky130_fd_pr__pfet_01v8_lvt w=67 l=3 ad=19.43 as=19.43 pd=134.58 ps=134.58
 xib10 stage1 inp tail avdd sky130_fd_pr__pfet_01v8_lvt w=67 l=3 ad=19.43 as=19.43 pd=134.58 ps=134.58
 
-* Mirror load at 10/10, so the mirror node sits within 0.1 V of the driver's
-* gate. At 5/20 it sat 0.26 V above it, which left a systematic input offset
-* of -2.8 mV, -5.5 mV on every dark read after the flip.
-xma mirror mirror avss avss sky130_fd_pr__nfet_01v8_lvt w=10 l=10 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xmb stage1 mirror avss avss sky130_fd_pr__nfet_01v8_lvt w=10 l=10 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* Mirror load at W/L = 1, so the mirror node sits within 0.1 V of the
+* driver's gate. At 5/20 it sat 0.26 V above it, which left a systematic
+* input offset of -2.8 mV, -5.5 mV on every dark read after the flip.
+* L = 14 for its share of the offset. A standard nfet matches better but
+* raises the readout noise by 12 e-.
+xma mirror mirror avss avss sky130_fd_pr__nfet_01v8_lvt w=14 l=14 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xmb stage1 mirror avss avss sky130_fd_pr__nfet_01v8_lvt w=14 l=14 ad=2.03 as=2.03 pd=14.58 ps=14.58
 
 * Output stage, 11 x 1 uA. The driver is LVT: the standard nfet's thermal
 * noise in the kit is several times what its gm implies.

@@ -204,3 +204,21 @@ Power (uW, row at tt only)   113.9        122.2           113.6        140.2    
 ===========================  ===========  ==============  ===========  ==========  ===============
 
 The reset-state margin of the CTIA is printed, not judged: it is a loop of the reset phase, which ends 1.2 us after it starts. The thinnest margins are the supply rejection at slow transistors with low resistance and capacitance (1.8 dB) and the full-scale step at fast transistors with high capacitance (26 mV above 0.58 V; the MIM capacitance sets the gain). The worst gate, the CTIA margin, the readout margin (the lower of its two states), the CTIA's output point and the supply rejection are rows of signoff/crossings.toml, which CI signs off; the read bench stays outside CI there, as its four runs take about 15 minutes, and its figures are printed by ``make crossings``, which judges nothing.
+
+Readout amplifier offset in the sign-off run
+--------------------------------------------
+
+The first whole sign-off run with the core extracted gave the readout_offset row 0.502 mV of input offset sigma against 0.5 mV, where the block bench had given 0.41 mV before the CTIA's bias changes went in. The same 30 seeds land on other devices once the netlist changes (the extracted cds_sh has its own device order), and the same amplifier then reads 0.40 to 0.47 mV, so a 30-sample sigma here carries about 15% of its own spread. Three mirror loads were tried in copies of the project (readout_offset at tt over the row's 30 samples, buffer_loop and readout_step at the four corners, noise at ss_hot and 70 C, all with the core from its schematic):
+
+===================  ==============  ============  ===============  ==============  ===========
+Mirror load          Offset sigma    Mean offset   Bus-reset        Error at        Read noise
+                     (mV)            (mV)          margin, ff_hot   2.5 us (mV)     at ss (e-)
+===================  ==============  ============  ===============  ==============  ===========
+LVT 10/10 (before)   0.502 (run)     -0.54         69.5 deg         0.325           258.5
+standard 10/10       0.396           -1.9
+standard 20/10       0.385           -1.41         66.9 deg         0.379           264.7
+standard 15/10       0.390           -1.61         68.3 deg         0.356
+LVT 14/14 (chosen)   0.467           -0.90         64.3 deg         0.394           258.6
+===================  ==============  ============  ===============  ==============  ===========
+
+The kit's standard nfet matches better than the LVT one, but as a mirror load it raises the readout part from 86.7 to 98.9 e- and the bus-reset part from 64.6 to 71.7 e- at ss, and it moves the systematic offset, which the flip doubles onto every dark read. The LVT mirror at 14/14 keeps W/L and the noise, and takes the mirror's share of the offset down by 1/L. With the extracted core, as the sign-off run simulates it, readout_offset then reads 0.401 mV (signoff sim readout_offset, tt, 30 samples).
