@@ -4,7 +4,7 @@ hawser-column is a column readout channel for a 128-row passive-pixel photodiode
 
 ```
  pd[i] --|access[i]|--+-- bitline (0.4 pF, 128 switches) --> inn  ctia_ota  out --+--> cds_sh --> column_switch ==> bus_in / bus_out --> readout_amp --> out (2 pF)
-                      |                                     VREF --> inp           |      C_R, C_S 3 pF           127 more columns on the bus
+                      |                                     VREF --> inp           |      C_R, C_S 4 pF           127 more columns on the bus
                       +---------- ctia_feedback (Cf = 100 fF MIM, reset switch) ----+
  bias_mirror (2 uA bench current) --> CTIA and readout amplifier biases, PMOS biases decoupled to AVDD
  row_rail (16 kOhm, 100 pF) --> vrow, the high level of the row drivers
@@ -15,37 +15,46 @@ With C_R = C_S the output is Vout = (Vs - Vr) + 2 VREF - V0, where Vs and Vr are
 
 ## Results
 
-Worst value over the corners (tt 1.8 V 27 C, ss_cold 1.7 V 0 C, ss_hot 1.7 V 70 C, ff_hot 1.9 V 70 C) from `signoff run signoff/hawser_column.toml` (the run that `make check` makes) on the schematics, with junction areas and estimated wiring, before the core was drawn. The whole-channel benches now simulate ctia_ota, ctia_feedback and cds_sh from their extraction, which costs about 2.8 dB of supply rejection (see `signoff/pending`). There is no model yet.
+Worst value over the corners (tt 1.8 V 27 C, ss_cold 1.7 V 0 C, ss_hot 1.7 V 70 C, ff_hot 1.9 V 70 C, with mismatch where the row asks) from the CI run of 2026-12-22 (`.ci/run` on a clean clone of commit 412d3d3, which runs `signoff run signoff/hawser_column.toml`). Every whole-channel bench simulates ctia_ota, ctia_feedback and cds_sh from their extracted layout (capacitance only); the bias mirror, row rail, phase drivers, column switch, readout amplifier and pixel column are schematics with junction areas and estimated wiring. signoff's table calls each row "met on the schematic" because the configuration is of kind models; the block rows below say where a block alone was judged. There is no model yet.
 
 | Figure | Specification | Worst | Where | Status |
 |---|---|---|---|---|
-| Full-scale minus dark output, typical | 0.665 to 0.735 V | 0.702 V | tt | met |
-| Full-scale minus dark output, every corner | 0.58 to 0.85 V | 0.612 V (0.612 to 0.811) | ss_cold | met |
-| Settling of the stored signal to 0.5 mV after the row edge | at most 1.5 us | 1.17 us | ss_hot | met |
-| Linear output swing | at least 0.7 V | 0.797 V | ss_cold | met |
-| INL, 5 to 95% of full scale, eleven reads | at most 0.3% FS | 0.108% | ff_hot | met |
-| AVDD rejection at 1 MHz during transfer | at least 40 dB | 41.5 dB | ff_hot | met |
-| Read noise at 70 C, estimate from .noise and kT/C | at most 250 e- | 297 e- (273 to 297) | ss at 70 C | missed, listed |
-| Output offset after CDS, mismatch sigma (30 samples) | at most 2 mV | 2.58 mV | tt | missed, listed |
-| Power of one column and the shared amplifier | at most 130 uW | 104.9 uW | tt | met |
-| CTIA phase margin, whole bitline | at least 60 deg | 86.9 deg | ff_hot | met |
+| Full-scale minus dark output, typical | 0.665 to 0.735 V | 0.691 V | tt | met |
+| Full-scale minus dark output, every corner | 0.58 to 0.85 V | 0.604 V (0.604 to 0.798) | ss_cold | met |
+| Settling of the stored signal to 0.5 mV after the row edge | at most 1.5 us | 1.41 us | ss_hot | met |
+| Linear output swing | at least 0.7 V | 0.702 V | ss_hot | met |
+| INL, 5 to 95% of full scale, eleven reads | at most 0.3% FS | 0.109% | ff_hot | met |
+| AVDD rejection at 1 MHz during transfer | at least 40 dB | 42.5 dB | ff_hot | met |
+| Read noise at 70 C, estimate from .noise and kT/C | at most 250 e- | 260.9 e- (241.2 to 260.9) | ss at 70 C | missed after three attempts, listed |
+| Output offset after CDS, mismatch sigma (30 samples) | at most 2 mV | 0.96 mV | tt | met |
+| Power of one column and the shared amplifier | at most 130 uW | 121.0 uW | tt | met |
+| CTIA phase margin, whole bitline | at least 60 deg | 70.1 deg | ss_cold | met |
+| Readout amplifier phase margin, 2 pF and the bus, both states | at least 60 deg | 64.3 deg | ff_hot | met |
 | Sequencer outputs unknown after reset (Icarus) | 0 | 0 | | met |
-| Readout amplifier phase margin, 2 pF and the bus | at least 60 deg | 61.1 deg | ff_hot | met |
-| Output error under 100 mV, 25 MHz ripple (stretch) | at most 1 mV | 6.57 mV | ss_hot | stretch, missed |
-| Settling within 1 us (stretch) | at most 1 us | 1.17 us | ss_hot | stretch, missed |
+| Model against transistors, sequencer bench, sequencer flow | | | | not built, listed |
+| Output error under 100 mV, 25 MHz ripple (stretch) | at most 1 mV | 15.5 mV | ss_cold | stretch, missed |
+| Settling within 1 us (stretch) | at most 1 us | 1.41 us | ss_hot | stretch, missed |
 
-The project adds rows of its own: every transmission gate under 5 kOhm over 0.3 to 1.4 V at ss_cold (worst 3.2 kOhm), and the CTIA output operating point of each AC bench within 50 mV of VREF (all within 0.2 mV). The read bench also prints dark_mv, the dark output against VZ with bright neighbours (0.6 mV at tt, -2.6 to 3.1 mV over the corners), and history_mv, the change of a dark read after a full-scale one (-0.1 mV at tt, 2.3 mV at ff_hot). The settle bench prints the drift of the stored signal from the leakage of 127 bright neighbours (0.67 mV/us at tt, 1.25 mV/us at ff_hot).
+Rows of the project's own, from the same run: every transmission gate under 5 kOhm over 0.3 to 1.4 V at ss_cold (3.21 kOhm); the CTIA output operating point of each AC bench within 50 mV of VREF (within 0.2 mV); the first dark read after AVDD ramps from 0 within 10 mV of VZ (-3.6 to -5.9 mV) and the first full-scale step within 2 mV of the steady-state one (-1.84 to 1.74 mV); the full-scale output at the end of the 2.5 us column slot within 0.5 mV of its value with col held 3 us (at most 0.044 mV); and, on the readout amplifier alone, an input offset sigma of 0.40 mV (at most 0.5 mV, 30 samples) and a 0.75 V step within 0.41 mV of its final value 2.5 us after col (at most 0.5 mV, ss_cold).
 
-Every row that is not met stands in `signoff/pending` with its reason, together with the parts not built yet: the real-number model, the sequencer's self-checking bench and flow, and the planted faults that come with them.
+The benches also print figures for the datasheet (worst over the corners unless given): the dark output against VZ with bright neighbours, -4.0 to -5.9 mV, most of it the readout amplifier's systematic offset doubled by the flip, the same in every column; the change of a dark read after a full-scale one, 3.7 mV at ff_hot; the photodiode's own dark signal on a steady-state read at the default exposure of 8 rows, -0.7 to -5.0 mV against VZ; the droop of a 200% pixel's samples over a product row of 128 slots, -3.3 mV at ff_hot; the drift of the stored signal under 127 bright neighbours, 1.32 mV/us at ff_hot; and the offset of the first frame's read after the global reset, 0.96 mV sigma (-6.2 mV mean) at tt.
+
+Each drawn block passes DRC and LVS and one row of its own in its configuration (`signoff/ctia_ota.toml`, `ctia_feedback.toml`, `cds_sh.toml`): the OTA's open-loop DC gain (at least 70 dB, 70.9 dB at ss_hot), Cf with its wiring (98 to 102 fF at tt, 101.4 fF; over the corners a stretch row, 115.9 fF at ss_hot against the schematic's 115 fF) and the C_R to C_S ratio (0.998 to 1.002, 0.99994). The layout fault planted in `cds_sh.toml` (a C_S unit's top-plate vias drawn off its plate) is caught by LVS. At the crossings of the ranges that the corners leave out every block works and meets its rows (`make crossings`, table in the design notes); the block-level rows there are signed off in `signoff/crossings.toml`. The channel needs a wake-up time of 15 us after AVDD before rst_n is released.
+
+Every row that is not met stands in `signoff/pending` with its reason, together with the parts not built yet: the real-number model, the sequencer's column scan, self-checking bench and flow, the planted faults that come with them, and the datasheet.
 
 ## Use
 
 ```
-make read     # a dark and a full-scale read through the whole channel at typical, printed
-make check    # what CI runs: build, unit tests, then signoff run on every configuration in signoff/
+make read        # a dark and a full-scale read through the whole channel at typical, printed
+make check       # what CI runs: build, unit tests, then signoff run on every configuration in signoff/
+make layout      # draws the core into build/layout/ (make doc/layout.png redraws its picture)
+make crossings   # each block's shortest bench at the four crossings of the ranges, outside CI
 ```
 
-`make check` needs `signoff`, the sign-off command installed on these machines. It is the project's sign-off: its last line is the verdict, and only SIGNOFF PASS is signed off. While rows or parts stand in `signoff/pending`, the verdict is SIGNOFF OPEN. The other tools are ngspice 45 with its d_cosim code model and ivlng, Icarus Verilog, Verilator (lint), Python 3 with pytest, and the sky130A PDK under `$PDK_ROOT`.
+`make check` needs `signoff`, the sign-off command installed on these machines. It is the project's sign-off: its last line is the verdict, and only SIGNOFF PASS is signed off. While rows or parts stand in `signoff/pending`, the verdict is SIGNOFF OPEN. The other tools are ngspice 45 with its d_cosim code model and ivlng, Icarus Verilog, Verilator (lint), KLayout's Python module (`$PYTHON_EXE`), Python 3 with pytest, and the sky130A PDK under `$PDK_ROOT`.
+
+The channel needs 15 us after AVDD is up before rst_n is released: the bias lines settle about 12 us after the supply (see the design notes). A row read takes 325 clocks of 20 ns (6.5 us) with one column slot of 2.5 us; a product row has 128 slots.
 
 ## Repository
 
@@ -54,10 +63,10 @@ make check    # what CI runs: build, unit tests, then signoff run on every confi
 | `circuits/` | one hand-written subcircuit a block, and `column_channel.spice`, the level above |
 | `benches/` | ngspice decks (one a bench) and the bench models: photodiodes, bitline wire, row drivers and lines, the 127 further columns on the bus, and the sequencer drive |
 | `rtl/` | the readout sequencer |
-| `tb/` | the d_cosim wrappers and the reset test bench |
+| `tb/` | the d_cosim wrappers, the reset test bench and the frame test bench |
 | `hawser/` | measurements that the benches run after ngspice (settling fit, INL, swing, ripple, noise integration, reset test) |
-| `tests/` | unit tests of `hawser/`, and `tests/faults/`, the planted faults |
-| `layout/` | `draw_core.py`, the klayout.db script that draws ctia_ota, ctia_feedback and cds_sh into `build/layout/` (`make layout`), and `render.py`, which draws `doc/layout.png` (`make doc/layout.png`) |
+| `tests/` | unit tests of `hawser/` and of the sequencer, and `tests/faults/`, the planted faults |
+| `layout/` | `draw_core.py`, the klayout.db script that draws ctia_ota, ctia_feedback and cds_sh into `build/layout/`, and `render.py`, which draws `doc/layout.png` |
 | `scripts/` | `make_netlists.py`, which writes the netlists that repeat (the 128-row column and array, the sequencer drive and the multi-read decks) |
-| `signoff/` | the configuration, the locked limits and the pending list |
-| `doc/` | design review and design notes |
+| `signoff/` | the channel's configuration with its locked limits, one configuration for each drawn block, the crossings, and the pending list |
+| `doc/` | design review, design notes and the layout picture |
