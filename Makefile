@@ -6,7 +6,7 @@ LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SEQUENCER_VVP := build/sequencer/readout_sequencer_cosim.vvp
 
-.PHONY: all build netlists lint sequencer layout test read signoff check crossings clean
+.PHONY: all build netlists lint sequencer layout test read signoff check crossings plots clean
 
 all: build
 
@@ -46,6 +46,12 @@ crossings: build
 	@for bench in $(CROSSING_BENCHES); do \
 	    signoff sim signoff/crossings.toml $$bench --corner $(CROSSING_CORNERS) -j 4 2>&1 | tee build/crossings/$$bench.log; \
 	done
+
+# the datasheet's plots, from the spec folders that make check (or make signoff) leaves
+SPEC_RUN ?= build/signoff/hawser_column/spec
+plots:
+	$(PYTHON) -m pip install -q --disable-pip-version-check matplotlib
+	$(PYTHON) doc/plots.py $(SPEC_RUN) doc
 
 signoff: build
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done

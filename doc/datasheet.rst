@@ -1,0 +1,196 @@
+hawser-column datasheet
+=======================
+
+hawser-column is the column readout channel of a 128-row passive-pixel photodiode array on SKY130 (sky130A). Each column has a capacitive transimpedance amplifier (CTIA) that holds its bitline at VREF and turns the charge of the selected pixel into a voltage on a 100 fF MIM feedback capacitor, so 70 fC (full scale) gives 0.7 V. A two-capacitor sample-and-hold stores the CTIA's reset and signal levels, and at readout the column's capacitors are flipped around a shared two-stage Miller amplifier that drives 2 pF. The difference is formed in the charge domain on a virtual-ground bus, so the other 127 columns on that bus attenuate nothing. A SystemVerilog sequencer drives every phase.
+
+The channel is built for a wearable contact imager whose microcontroller and radio switch on the same supply. The PMOS biases ride AVDD, no signal capacitor sits on AVDD, and the row drivers and the gates that touch the signal while the CTIA integrates take their high level from a filtered rail (vrow).
+
+Block diagram
+-------------
+
+::
+
+   pd[i] --|row i|--+-- bitline (0.4 pF) --> inn  ctia_ota  out --+--> cds_sh --> column_switch ==> bus --> readout_amp --> out (2 pF)
+                    |                       VREF --> inp           |    C_R, C_S 4 pF       127 more columns on the bus
+                    +------- ctia_feedback (Cf 100 fF, reset) -----+
+   bias_mirror (2 uA in) --> CTIA and readout amplifier biases
+   row_rail (16 kOhm, 100 pF) --> vrow
+   readout_sequencer --> phase_driver --> switch gates, row select
+
+With C_R = C_S the output is
+
+   Vout = VZ + (Vs - Vr),  VZ = 2 VREF - V0
+
+where Vs and Vr are the CTIA's signal and reset levels. With VREF = 0.5 V and V0 = 0.65 V a dark pixel reads VZ = 0.35 V and a full-scale pixel 1.05 V. The readout amplifier's input offset appears twice at the output, once from each flip of the bus, and the dark level sits 4 to 6 mV below VZ (see Characteristics). It is the same for every column and cancels in a dark-frame subtraction.
+
+Blocks
+------
+
+=================  =========================================================  ==================
+Block              Content                                                    View
+=================  =========================================================  ==================
+ctia_ota           PMOS-input folded cascode, 33 uA tail, second pole         drawn, extracted
+ctia_feedback      Cf = 100 fF MIM, NMOS and PMOS reset gate                  drawn, extracted
+cds_sh             C_R and C_S, 4 x 1 pF MIM each, common centroid            drawn, extracted
+column_switch      transmission gates of the flip onto the bus                schematic
+readout_amp        two-stage Miller amplifier, 5.2 pF, bus reset gate         schematic
+bias_mirror        cascoded mirror from a 2 uA reference                      schematic
+row_rail           16 kOhm and 100 pF filter of the row drivers' supply       schematic
+phase_driver       CMOS gate drivers on AVDD and vrow                         schematic
+readout_sequencer  frame and phase logic                                      RTL
+=================  =========================================================  ==================
+
+The drawn core is 24.0 x 162.3 um (ctia_ota), 7.5 x 11.8 um (ctia_feedback) and 24.8 x 281.3 um (cds_sh), 455 um of column height at a 30 um pitch with columns alternating above and below the array.
+
+.. image:: layout.png
+   :alt: the drawn core
+
+Ports
+-----
+
+The channel's level above the blocks is ``column_channel``.
+
+==========  =========  ===========================================================
+Port        Direction  Meaning
+==========  =========  ===========================================================
+avdd, avss  supply     1.7 to 1.9 V
+vref        input      0.5 V, the bitline and bus level
+v0          input      0.65 V, the readout reference of C_R
+ibias       input      2 uA into the bias mirror, from a source with at least 0.2 V of headroom
+bl          inout      the bitline, 128 row switches and their photodiodes
+vrow        output     filtered supply of the row drivers
+rst ...     input      switch gates from phase_driver (rst, rst_b, shr, shs, shs_b, shr_bot, shs_bot, col, col_b, bus_rst, bus_rst_b)
+bus_in      inout      the shared bus's virtual ground
+out         output     the readout amplifier's output, 2 pF
+==========  =========  ===========================================================
+
+Operating conditions
+--------------------
+
+================================  ==================
+Supply AVDD                       1.7 to 1.9 V
+Temperature                       0 to 70 C
+Clock                             50 MHz
+Bias current                      2 uA
+Wake-up, AVDD up to rst_n high    15 us
+Output load                       2 pF
+================================  ==================
+
+The bias lines settle about 12 us after AVDD is up, because the reference's cascode gate comes last in a chain of 1 uA branches with their decoupling capacitors. rst_n must stay low for 15 us after AVDD reaches its level. While rst_n is low every reset and sample switch is closed and every row is off.
+
+Sequence
+--------
+
+After rst_n rises the sequencer runs one global reset of 160 clocks (every row selected, CTIA in reset) and then reads rows 0 to n_rows - 1 in turn, rolling into the next frame with no reset in between. Each read resets its own row, and a reset pointer selects row k + exposure during the reset phase of read k, so every row is exposed for the same time. A write to the command register asks for another global reset, taken at the next row boundary. One row read with the default registers (50 MHz, one column slot):
+
+======  ========  ============================================================
+Clock   Time      Edge
+======  ========  ============================================================
+0       0         shr, shr_bot, shs, shs_bot on (rst is on). The reset pointer's row is selected
+60      1.20 us   rst off
+61, 62  1.22 us   shs_bot, then shs off
+70      1.40 us   previous row and the reset pointer's row deselected
+96, 97  1.92 us   shr_bot, then shr off. C_R holds Vr
+100     2.00 us   row select on (the row edge)
+101     2.02 us   shs_bot, then shs on
+175     3.50 us   shs_bot, then shs off (176). C_S holds Vs
+178     3.56 us   rst on. The CTIA holds the bitline through the column scan
+195     3.90 us   bus_rst off
+196     3.92 us   col on, the 2.5 us column slot
+321     6.42 us   col off
+322     6.44 us   bus_rst on
+325     6.50 us   next row read
+======  ========  ============================================================
+
+Every pair of edges listed apart is at least one clock apart, so no two switches that would short a capacitor are on together. The reset phase lasts 1.2 us because the sample capacitors come back to the CTIA at each row holding the previous column's flipped charge.
+
+Registers
+---------
+
+Registers are 12 bits wide and written through cfg_we, cfg_addr and cfg_data on the rising clock edge. Times are in clocks from the start of a row read.
+
+=======  =============  =======  ============================================================
+Address  Name           Reset    Meaning
+=======  =============  =======  ============================================================
+0        t_global       160      length of a global reset
+1        n_rows         128      rows in a frame
+2        exposure       8        reset pointer distance in rows (0, or n_rows and above: one frame)
+3        t_period       325      clocks in a row read
+4        t_row_off      70       previous row and reset pointer's row deselected
+5        t_rst_off      60       CTIA reset off
+6        t_shs_bot_off  61       shs_bot off after the reset phase
+7        t_shs_off      62       shs off after the reset phase
+8        t_shr_bot_off  96       shr_bot off
+9        t_shr_off      97       shr off
+10       t_row_on       100      row select on
+11       t_shs_bot_on   101      shs_bot on
+12       t_shs_on       102      shs on
+13       t_shs_bot_end  175      shs_bot off, signal sampled
+14       t_shs_end      176      shs off
+15       t_rst_on       178      CTIA reset on
+16       t_bus_rst_off  195      bus reset off
+17       t_col_on       196      column slot start
+18       t_col_off      321      column slot end
+19       t_bus_rst_on   322      bus reset on
+20       command        0        bit 0: request a global reset at the next row boundary
+=======  =============  =======  ============================================================
+
+Characteristics
+---------------
+
+Worst value over the corners (tt 1.8 V 27 C, ss_cold 1.7 V 0 C, ss_hot 1.7 V 70 C, ff_hot 1.9 V 70 C) from the CI run of 2026-12-22 (``.ci/run`` on a clean clone of commit 412d3d3, ``signoff run signoff/hawser_column.toml``). Every whole-channel bench simulates ctia_ota, ctia_feedback and cds_sh from their extraction (capacitance only); the other blocks are schematics with junction areas and estimated wiring. Source "extracted" below means a whole-channel bench with that core; "schematic" means a bench of schematic blocks only. The noise and settling plots are drawn by ``doc/plots.py`` (``make plots``) from that run's folders, and the layout picture by ``layout/render.py`` from ``make layout``.
+
+==============================================  ===============  ==============  ==========  ==========
+Figure                                          Limit            Worst           Corner      Source
+==============================================  ===============  ==============  ==========  ==========
+Full-scale minus dark output, typical           0.665 to 0.735 V 0.691 V         tt          extracted
+Full-scale minus dark output, every corner      0.58 to 0.85 V   0.604 V         ss_cold     extracted
+Settling to 0.5 mV after the row edge           1.5 us           1.41 us         ss_hot      extracted
+Linear output swing                             0.7 V            0.702 V         ss_hot      extracted
+INL, 5 to 95% of full scale, eleven reads       0.3% FS          0.109% FS       ff_hot      extracted
+AVDD rejection at 1 MHz during transfer         40 dB            42.5 dB         ff_hot      extracted
+Read noise at 70 C (.noise and kT/C estimate)   250 e-           260.9 e-        ss          extracted
+Output offset, mismatch sigma, 30 samples       2 mV             0.96 mV         tt          extracted
+Power, one column and the shared amplifier      130 uW           121.0 uW        tt          extracted
+CTIA phase margin, whole bitline                60 deg           70.1 deg        ss_cold     extracted
+Readout amplifier phase margin, 2 pF            60 deg           64.3 deg        ff_hot      schematic
+Sequencer outputs unknown after reset           0                0                           Icarus
+Error under 100 mV, 25 MHz AVDD ripple          1 mV (stretch)   15.5 mV         ss_cold     extracted
+Settling within 1 us                            1 us (stretch)   1.41 us         ss_hot      extracted
+==============================================  ===============  ==============  ==========  ==========
+
+The read noise misses its limit after three recorded design attempts and is listed as open. At ss and 70 C its parts are the photodiode reset (174 e-), the CTIA (148 e-), the readout amplifier (88 e-), the bus-reset sample (65 e-), the CTIA noise stored on the pixel (54 e-) and the sample kT/C (33 e-).
+
+.. image:: noise_parts.png
+   :alt: parts of the read noise
+
+Further figures of the same run:
+
+==============================================================  ===================  ==========
+Figure                                                          Value                Corner
+==============================================================  ===================  ==========
+Dark output against VZ, bright neighbours                       -4.0 to -5.9 mV      all
+Change of a dark read after a full-scale one                    3.7 mV               ff_hot
+Photodiode dark signal, steady-state read, exposure 8 rows      -0.7 to -5.0 mV      all
+Droop of a 200% pixel's samples over 128 column slots           -3.3 mV              ff_hot
+Drift of the stored signal under 127 bright neighbours          1.32 mV/us           ff_hot
+Full-scale output at the end of the slot against col held 3 us  0.044 mV             ss_hot
+First dark read after AVDD ramps from 0, against VZ             -3.6 to -5.9 mV      all
+First full-scale step after power-up against steady state       -1.84 to 1.74 mV     all
+First-frame offset after the global reset, sigma (mean)         0.96 mV (-6.2 mV)    tt
+Readout amplifier input offset, sigma, 30 samples               0.40 mV              tt
+Worst transmission gate, 0.3 to 1.4 V                           3.21 kOhm            ss_cold
+==============================================================  ===================  ==========
+
+.. image:: settling.png
+   :alt: settling of the stored signal
+
+Frame rate
+----------
+
+A product row read is the 3.9 us CTIA phase followed by one slot a column. With 128 columns the row takes about 3.9 us + 128 x 2.5 us = 324 us at 50 MHz, and a frame of 128 rows about 41 ms (24 frames a second). Shorter slots raise the frame rate at the cost of column settling: the readout amplifier needs 2.3 us to settle to 0.5 mV at ss_hot.
+
+Still open
+----------
+
+The read noise row is unmet. The real-number model, the sequencer's column scan, its self-checking bench and its flow are not finished; ``signoff/pending`` lists each open item with its reason.
