@@ -50,6 +50,7 @@ make read        # a dark and a full-scale read through the whole channel at typ
 make check       # what CI runs: build, unit tests, then signoff run on every configuration in signoff/
 make layout      # draws the core into build/layout/ (make doc/layout.png redraws its picture)
 make crossings   # each block's shortest bench at the four crossings of the ranges, outside CI
+make plots       # the datasheet's plots in doc/, from the folders that make check leaves
 ```
 
 `make check` needs `signoff`, the sign-off command installed on these machines. It is the project's sign-off: its last line is the verdict, and only SIGNOFF PASS is signed off. While rows or parts stand in `signoff/pending`, the verdict is SIGNOFF OPEN. The other tools are ngspice 45 with its d_cosim code model and ivlng, Icarus Verilog, Verilator (lint), KLayout's Python module (`$PYTHON_EXE`), Python 3 with pytest, and the sky130A PDK under `$PDK_ROOT`.
@@ -69,4 +70,4 @@ The channel needs 15 us after AVDD is up before rst_n is released: the bias line
 | `layout/` | `draw_core.py`, the klayout.db script that draws ctia_ota, ctia_feedback and cds_sh into `build/layout/`, and `render.py`, which draws `doc/layout.png` |
 | `scripts/` | `make_netlists.py`, which writes the netlists that repeat (the 128-row column and array, the sequencer drive and the multi-read decks) |
 | `signoff/` | the channel's configuration with its locked limits, one configuration for each drawn block, the crossings, and the pending list |
-| `doc/` | design review, design notes and the layout picture |
+| `doc/` | the datasheet with its plots and their script, the design review and the design notes |
