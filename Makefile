@@ -6,7 +6,7 @@ LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SEQUENCER_VVP := build/sequencer/readout_sequencer_cosim.vvp
 
-.PHONY: all build netlists lint sequencer layout test read signoff check crossings clean
+.PHONY: all build netlists lint sequencer sequencer_bench layout test read signoff check crossings clean
 
 all: build
 
@@ -23,6 +23,10 @@ sequencer: $(SEQUENCER_VVP)
 build/sequencer/%.vvp: rtl/readout_sequencer.sv tb/readout_sequencer_rows.sv tb/%.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ -s $* $^
+
+# the self-checking bench in Verilator, around the channel model
+sequencer_bench:
+	$(PYTHON) -m hawser.sequencer_bench
 
 # the drawn core, and its picture in doc/
 layout:

@@ -14,7 +14,9 @@ OUTPUTS = (["rst", "shr", "shr_bot", "shs", "shs_bot", "row_en"]
            + [f"row_addr[{bit}]" for bit in range(6, -1, -1)]
            + ["reset_en"]
            + [f"reset_addr[{bit}]" for bit in range(6, -1, -1)]
-           + ["row_all", "bus_rst", "col", "busy"])
+           + ["row_all", "bus_rst", "col"]
+           + [f"col_addr[{bit}]" for bit in range(6, -1, -1)]
+           + ["col_valid", "frame_start", "busy"])
 
 SAMPLE = re.compile(r"^sample (\d+) ([01xzXZ]+)$")
 TOTAL = re.compile(r"^samples (\d+)$")

@@ -14,6 +14,11 @@ module readout_sequencer_rows (
     logic        rst, shr, shr_bot, shs, shs_bot;
     logic        row_en, reset_en, row_all, bus_rst, col, busy;
     logic [6:0]  row_addr, reset_addr;
+
+    // the benches have one column and no converter
+    logic [6:0]  col_addr;
+    logic        col_valid, frame_start;
+
     logic [10:0] rows;
 
     readout_sequencer sequencer (.*);

@@ -15,7 +15,8 @@ module sequencer_frame_tb;
 
     logic        rst, shr, shr_bot, shs, shs_bot;
     logic        row_en, reset_en, row_all, bus_rst, col, busy;
-    logic [6:0]  row_addr, reset_addr;
+    logic [6:0]  row_addr, reset_addr, col_addr;
+    logic        col_valid, frame_start;
 
     readout_sequencer dut (.*);
 

@@ -12,7 +12,8 @@ module sequencer_reset_tb;
 
     logic        rst, shr, shr_bot, shs, shs_bot;
     logic        row_en, reset_en, row_all, bus_rst, col, busy;
-    logic [6:0]  row_addr, reset_addr;
+    logic [6:0]  row_addr, reset_addr, col_addr;
+    logic        col_valid, frame_start;
 
     readout_sequencer dut (.*);
 
@@ -26,7 +27,8 @@ module sequencer_reset_tb;
         if (sampling) begin
             $display("sample %0d %b", samples,
                      {rst, shr, shr_bot, shs, shs_bot, row_en, row_addr,
-                      reset_en, reset_addr, row_all, bus_rst, col, busy});
+                      reset_en, reset_addr, row_all, bus_rst, col, col_addr,
+                      col_valid, frame_start, busy});
             samples++;
         end
 
@@ -87,6 +89,20 @@ module sequencer_reset_tb;
         rst_n = 1'b1;
         run = 1'b0;
         clocks(200);
+
+        // three columns in a short slot and a blank row, with a global reset
+        // asked for during the column scan
+        write(5'd1, 12'd2);
+        write(5'd2, 12'd2);
+        write(5'd21, 12'd3);
+        write(5'd22, 12'd140);
+        write(5'd23, 12'd1);
+        run = 1'b1;
+        clocks(160 + 4 * 605 + 300);
+        write(5'd20, 12'd1);
+        clocks(160 + 2 * 605);
+        run = 1'b0;
+        clocks(700);
 
         $display("samples %0d", samples);
         $finish;
