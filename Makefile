@@ -6,7 +6,7 @@ LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SEQUENCER_VVP := build/sequencer/readout_sequencer_cosim.vvp
 
-.PHONY: all build netlists lint sequencer layout test read signoff check crossings clean
+.PHONY: all build netlists lint sequencer layout test read flow signoff check crossings clean
 
 all: build
 
@@ -37,6 +37,10 @@ test:
 # a dark and a full-scale read at typical
 read: build
 	signoff sim signoff/hawser_column.toml read --corner tt
+
+# the sequencer through the stock OpenROAD flow, into build/flow/
+flow:
+	bash flow/run.sh
 
 # each block's shortest bench once at the crossings of the ranges, outside CI
 CROSSING_BENCHES := switch_ron ota_loop psrr buffer_loop read
