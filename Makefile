@@ -6,7 +6,7 @@ LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SEQUENCER_VVP := build/sequencer/readout_sequencer_cosim.vvp
 
-.PHONY: all build netlists lint sequencer sequencer_bench layout test read signoff check crossings plots clean
+.PHONY: all build netlists lint sequencer sequencer_bench layout test read flow signoff check crossings plots clean
 
 all: build
 
@@ -41,6 +41,10 @@ test:
 # a dark and a full-scale read at typical
 read: build
 	signoff sim signoff/hawser_column.toml read --corner tt
+
+# the sequencer through the stock OpenROAD flow, into build/flow/
+flow:
+	bash flow/run.sh
 
 # each block's shortest bench once at the crossings of the ranges, outside CI
 CROSSING_BENCHES := switch_ron ota_loop psrr buffer_loop read
