@@ -20,7 +20,7 @@ module sequencer_bench;
     localparam int T_RST_OFF = 5, T_ROW_ON = 10, T_BUS_RST_OFF = 16, T_COL_ON = 17, T_COL_OFF = 18;
     localparam int COMMAND = 20, N_COLUMNS = 21, T_SLOT = 22, BLANK_ROWS = 23, REGISTERS = 24;
     localparam int DEFAULTS [REGISTERS] = '{160, 128, 8, 325, 70, 60, 61, 62, 96, 97, 100, 101, 102,
-                                            175, 176, 178, 195, 196, 321, 322, 0, 1, 200, 0};
+                                            175, 176, 178, 195, 196, 321, 322, 0, 1, 190, 0};
 
     // the first landing's row of 210 clocks with its edges 30 clocks earlier
     // and a 2.5 us col, so the signal sample ends 76 clocks after the row edge
@@ -482,11 +482,15 @@ module sequencer_bench;
             registers[address] = DEFAULTS[address];
         rst_n = 1'b1;
 
+        // a negative setting leaves the register at its reset value
         write(N_ROWS, rows);
         write(EXPOSURE, exposure);
-        write(N_COLUMNS, columns);
-        write(T_SLOT, slot);
-        write(BLANK_ROWS, blank);
+        if (columns >= 0)
+            write(N_COLUMNS, columns);
+        if (slot >= 0)
+            write(T_SLOT, slot);
+        if (blank >= 0)
+            write(BLANK_ROWS, blank);
         if (compressed)
             for (int address = 0; address < 20; address++)
                 if (address != N_ROWS && address != EXPOSURE)
@@ -498,7 +502,7 @@ module sequencer_bench;
         if (global_after >= 0) begin
             clocks_until_reads(global_after);
             start = cycle;
-            while (!(col && int'(col_addr) == columns / 2) && cycle - start < TIMEOUT)
+            while (!(col && int'(col_addr) == registers[N_COLUMNS] / 2) && cycle - start < TIMEOUT)
                 @(negedge clk);
             global_requested = reads_done;
             write(COMMAND, 1);
@@ -519,7 +523,7 @@ module sequencer_bench;
               $sformatf("%0d global resets, expected %0d", globals, global_after >= 0 ? 2 : 1));
 
         // every row exposed alike from its second read on
-        frame_rows = rows + blank;
+        frame_rows = rows + registers[BLANK_ROWS];
         exposed = (exposure > 0 && exposure < frame_rows ? exposure : frame_rows - 1) * period
                   + registers[T_ROW_ON] - registers[T_ROW_OFF];
         check(exposures.size() >= rows, $sformatf("only %0d exposures measured", exposures.size()));
@@ -544,8 +548,9 @@ module sequencer_bench;
             registers[address] = DEFAULTS[address];
 
         //       name                              rows cols slot blank exp frames global compressed
-        run_case("one column, default timing",       4,   1, 200,   0,  0,  3,   -1, 1'b0);
-        run_case("four columns, exposure 2",         4,   4, 200,   0,  2,  3,   -1, 1'b0);
+        // (global: reads before a global reset is asked for)
+        run_case("one column, default timing",       4,  -1,  -1,  -1,  0,  3,   -1, 1'b0);
+        run_case("four columns, exposure 2",         4,   4,  -1,   0,  2,  3,   -1, 1'b0);
         run_case("three columns, 1 us bus reset",    5,   3, 177,   0,  1,  3,   -1, 1'b0);
         run_case("blank rows, pointer through them", 3,   2, 200,   2,  4,  3,   -1, 1'b0);
         run_case("whole-frame exposure, blank rows", 4,   1, 200,   3,  0,  3,   -1, 1'b0);
