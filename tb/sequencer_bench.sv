@@ -155,8 +155,8 @@ module sequencer_bench;
     int read_number;
     int last_release [128];
     int read_count [128];
-    int exposures [$];
-    int exposed_rows [$];
+    int exposures;
+    int exposure_expected;
     real latched [COLUMNS];
 
     logic [127:0] lines, last_lines;
@@ -355,8 +355,11 @@ module sequencer_bench;
             blank_periods = 0;
 
             if (read_count[row_addr] >= 1) begin
-                exposures.push_back(cycle - last_release[row_addr]);
-                exposed_rows.push_back(int'(row_addr));
+                exposures++;
+                check(cycle - last_release[row_addr] - exposure_expected <= 1
+                      && exposure_expected - (cycle - last_release[row_addr]) <= 1,
+                      $sformatf("row %0d exposed for %0d clocks, expected %0d", row_addr,
+                                cycle - last_release[row_addr], exposure_expected));
             end
             read_count[row_addr]++;
             foreach (latched[column])
@@ -445,7 +448,6 @@ module sequencer_bench;
                             input int global_after, input bit compressed);
         int reads;
         int frame_rows;
-        int exposed;
         int start;
 
         case_name = name;
@@ -453,8 +455,8 @@ module sequencer_bench;
         case_checks = 0;
         worst_error = 0.0;
         clear_period();
-        exposures.delete();
-        exposed_rows.delete();
+        exposures = 0;
+        exposure_expected = 0;
         foreach (read_count[row]) begin
             read_count[row] = 0;
             last_release[row] = 0;
@@ -496,6 +498,11 @@ module sequencer_bench;
                 if (address != N_ROWS && address != EXPOSURE)
                     write(address, COMPRESSED[address]);
         period = row_period();
+
+        // every row exposed alike from its second read on
+        frame_rows = rows + registers[BLANK_ROWS];
+        exposure_expected = (exposure > 0 && exposure < frame_rows ? exposure : frame_rows - 1) * period
+                            + registers[T_ROW_ON] - registers[T_ROW_OFF];
         run = 1'b1;
 
         reads = frames * rows;
@@ -522,19 +529,11 @@ module sequencer_bench;
         check(globals == (global_after >= 0 ? 2 : 1),
               $sformatf("%0d global resets, expected %0d", globals, global_after >= 0 ? 2 : 1));
 
-        // every row exposed alike from its second read on
-        frame_rows = rows + registers[BLANK_ROWS];
-        exposed = (exposure > 0 && exposure < frame_rows ? exposure : frame_rows - 1) * period
-                  + registers[T_ROW_ON] - registers[T_ROW_OFF];
-        check(exposures.size() >= rows, $sformatf("only %0d exposures measured", exposures.size()));
-        foreach (exposures[index])
-            check(exposures[index] - exposed <= 1 && exposed - exposures[index] <= 1,
-                  $sformatf("row %0d exposed for %0d clocks, expected %0d", exposed_rows[index],
-                            exposures[index], exposed));
+        check(exposures >= rows, $sformatf("only %0d exposures measured", exposures));
 
         cases++;
         $display("case %s: %0d reads, %0d exposures, %0d checks, %0d failed, model within %.1f mV",
-                 name, reads_done, exposures.size(), case_checks, case_failures, worst_error * 1e3);
+                 name, reads_done, exposures, case_checks, case_failures, worst_error * 1e3);
     endtask
 
     initial begin
