@@ -127,10 +127,11 @@ module readout_sequencer (
     assign reading    = row < timing[N_ROWS][7:0];
     assign last_row   = {1'b0, row} + 9'd1 >= {1'b0, frame_rows};
 
-    // column scan
-    assign last_column = {1'b0, column} + 8'd1 >= columns;
+    // Column scan. Column 127 and tick 4095 end a slot whatever the registers
+    // say, so that no setting can hold the scan for ever.
+    assign last_column = {1'b0, column} + 8'd1 >= columns || &column;
     assign slot_done   = state == READ && !last_column
-                         && {1'b0, tick} + 13'd1 >= {1'b0, timing[T_BUS_RST_OFF]} + {1'b0, slot};
+                         && ({1'b0, tick} + 13'd1 >= {1'b0, timing[T_BUS_RST_OFF]} + {1'b0, slot} || &tick);
 
     // end of the current phase
     assign phase_done = state == GLOBAL ? tick + 12'd1 >= timing[T_GLOBAL]

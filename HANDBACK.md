@@ -8,6 +8,8 @@ The real-number model (`model/hawser_channel_model.sv` on `helper-model`) did no
 
 A read runs its CTIA phase as before. At t_bus_rst_off the first slot begins: bus_rst opens and col_addr takes the column number, col rises one clock later, col_valid is high in the last clock of col, col falls and bus_rst closes one clock later. For every further column the tick counter is set back to t_bus_rst_off after t_slot clocks, so registers 16 to 19 repeat each slot. The row period is t_period + (n_columns - 1) t_slot. rst stays closed through the scan because t_rst_on comes before t_bus_rst_off.
 
+Column 127 and tick 4095 end a slot whatever the registers hold, so no setting of n_columns or t_slot can hold the scan for ever (checked in a scratch Icarus run with n_columns = 200 and t_slot = 4000, which reads 128 columns a row and moves on).
+
 The row counter runs on through blank_rows empty row periods after row n_rows - 1. A blank row period has the same length and the same CTIA and sample phases as a read, but it selects no row for reading and scans no column. The reset pointer counts through the blank rows (it is row + exposure modulo n_rows + blank_rows, and does nothing when it lands on a blank row), so every row is still exposed for the same time. frame_start is high for the first clock of row 0's row period, T_ROW_ON clocks before row 0 is selected.
 
 ## Registers
@@ -62,7 +64,7 @@ With the product settings (n_columns 128, t_slot 190) a row period is 325 + 127 
 | read at tt after the change | fs_step_v 0.69102 V, dark_mv -5.9469 mV, history_mv -0.0027 mV, dark_70c_mv -5.0189 mV, column_settle_mv 0.009 mV, power_uw 120.96 uW | `signoff sim signoff/hawser_column.toml read --corner tt` | schematic, with ctia_ota, ctia_feedback and cds_sh from their extracted layout (capacitance only) |
 | Bus-reset recovery after a full-scale slot, error on bus_in at 1.0 / 1.25 / 1.5 us | tt 0.022 / 0.0005 / -0.0006 mV; ss_cold 0.207 / 0.026 / 0.002 mV; ss_hot 0.185 / 0.022 / 0.002 mV | scratch deck `build/scratch/bus_reset.sp` (not committed) with `signoff sim build/scratch/bus_reset.toml bus_reset --corner C` | schematic with the extracted core, as the read bench |
 | Old against new RTL, registers 0 to 20 only | 0 differing outputs in 1,664,404 clocks (three runs of random timing values, register writes, run toggles and global reset requests) | scratch Icarus lockstep bench in `build/equiv/` (not committed) | RTL in Icarus |
-| Synthesised size | 1513 generic cells (1165 before) | `yosys -p "read_slang rtl/readout_sequencer.sv; synth -top readout_sequencer; stat"` | Yosys generic cells, not sky130hd |
+| Synthesised size | 1511 generic cells (1165 before) | `yosys -p "read_slang rtl/readout_sequencer.sv; synth -top readout_sequencer; stat"` | Yosys generic cells, not sky130hd |
 
 The read bench's figures agree with the README's tt figures (0.691 V, 121.0 uW), and the sequencer's outputs are the same clock for clock, so they did not move.
 
