@@ -71,10 +71,12 @@ module readout_sequencer (
         12'd97, 12'd96, 12'd62, 12'd61, 12'd60, 12'd70, 12'd325, 12'd8, 12'd128, 12'd160
     };
 
-    // One column is the benches' channel, the product writes 128. The default
-    // slot leaves the bus reset closed for 73 clocks between columns.
+    // One column is the benches' channel, and the product writes 128. The
+    // default slot keeps the bus reset closed for 63 clocks (1.26 us) between
+    // columns, which brings the readout amplifier back from full scale to
+    // 0.03 mV at ss.
     localparam logic [7:0]  COLUMNS_DEFAULT = 8'd1;
-    localparam logic [11:0] SLOT_DEFAULT    = 12'd200;
+    localparam logic [11:0] SLOT_DEFAULT    = 12'd190;
 
     typedef enum logic [1:0] {GLOBAL, IDLE, READ, CLOSE} state_t;
 
@@ -125,10 +127,11 @@ module readout_sequencer (
     assign reading    = row < timing[N_ROWS][7:0];
     assign last_row   = {1'b0, row} + 9'd1 >= {1'b0, frame_rows};
 
-    // column scan
-    assign last_column = {1'b0, column} + 8'd1 >= columns;
+    // Column scan. Column 127 and tick 4095 end a slot whatever the registers
+    // say, so that no setting can hold the scan for ever.
+    assign last_column = {1'b0, column} + 8'd1 >= columns || &column;
     assign slot_done   = state == READ && !last_column
-                         && {1'b0, tick} + 13'd1 >= {1'b0, timing[T_BUS_RST_OFF]} + {1'b0, slot};
+                         && ({1'b0, tick} + 13'd1 >= {1'b0, timing[T_BUS_RST_OFF]} + {1'b0, slot} || &tick);
 
     // end of the current phase
     assign phase_done = state == GLOBAL ? tick + 12'd1 >= timing[T_GLOBAL]

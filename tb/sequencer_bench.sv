@@ -20,7 +20,7 @@ module sequencer_bench;
     localparam int T_RST_OFF = 5, T_ROW_ON = 10, T_BUS_RST_OFF = 16, T_COL_ON = 17, T_COL_OFF = 18;
     localparam int COMMAND = 20, N_COLUMNS = 21, T_SLOT = 22, BLANK_ROWS = 23, REGISTERS = 24;
     localparam int DEFAULTS [REGISTERS] = '{160, 128, 8, 325, 70, 60, 61, 62, 96, 97, 100, 101, 102,
-                                            175, 176, 178, 195, 196, 321, 322, 0, 1, 200, 0};
+                                            175, 176, 178, 195, 196, 321, 322, 0, 1, 190, 0};
 
     // the first landing's row of 210 clocks with its edges 30 clocks earlier
     // and a 2.5 us col, so the signal sample ends 76 clocks after the row edge
@@ -155,8 +155,8 @@ module sequencer_bench;
     int read_number;
     int last_release [128];
     int read_count [128];
-    int exposures [$];
-    int exposed_rows [$];
+    int exposures;
+    int exposure_expected;
     real latched [COLUMNS];
 
     logic [127:0] lines, last_lines;
@@ -355,8 +355,11 @@ module sequencer_bench;
             blank_periods = 0;
 
             if (read_count[row_addr] >= 1) begin
-                exposures.push_back(cycle - last_release[row_addr]);
-                exposed_rows.push_back(int'(row_addr));
+                exposures++;
+                check(cycle - last_release[row_addr] - exposure_expected <= 1
+                      && exposure_expected - (cycle - last_release[row_addr]) <= 1,
+                      $sformatf("row %0d exposed for %0d clocks, expected %0d", row_addr,
+                                cycle - last_release[row_addr], exposure_expected));
             end
             read_count[row_addr]++;
             foreach (latched[column])
@@ -445,7 +448,6 @@ module sequencer_bench;
                             input int global_after, input bit compressed);
         int reads;
         int frame_rows;
-        int exposed;
         int start;
 
         case_name = name;
@@ -453,8 +455,8 @@ module sequencer_bench;
         case_checks = 0;
         worst_error = 0.0;
         clear_period();
-        exposures.delete();
-        exposed_rows.delete();
+        exposures = 0;
+        exposure_expected = 0;
         foreach (read_count[row]) begin
             read_count[row] = 0;
             last_release[row] = 0;
@@ -482,23 +484,32 @@ module sequencer_bench;
             registers[address] = DEFAULTS[address];
         rst_n = 1'b1;
 
+        // a negative setting leaves the register at its reset value
         write(N_ROWS, rows);
         write(EXPOSURE, exposure);
-        write(N_COLUMNS, columns);
-        write(T_SLOT, slot);
-        write(BLANK_ROWS, blank);
+        if (columns >= 0)
+            write(N_COLUMNS, columns);
+        if (slot >= 0)
+            write(T_SLOT, slot);
+        if (blank >= 0)
+            write(BLANK_ROWS, blank);
         if (compressed)
             for (int address = 0; address < 20; address++)
                 if (address != N_ROWS && address != EXPOSURE)
                     write(address, COMPRESSED[address]);
         period = row_period();
+
+        // every row exposed alike from its second read on
+        frame_rows = rows + registers[BLANK_ROWS];
+        exposure_expected = (exposure > 0 && exposure < frame_rows ? exposure : frame_rows - 1) * period
+                            + registers[T_ROW_ON] - registers[T_ROW_OFF];
         run = 1'b1;
 
         reads = frames * rows;
         if (global_after >= 0) begin
             clocks_until_reads(global_after);
             start = cycle;
-            while (!(col && int'(col_addr) == columns / 2) && cycle - start < TIMEOUT)
+            while (!(col && int'(col_addr) == registers[N_COLUMNS] / 2) && cycle - start < TIMEOUT)
                 @(negedge clk);
             global_requested = reads_done;
             write(COMMAND, 1);
@@ -518,19 +529,11 @@ module sequencer_bench;
         check(globals == (global_after >= 0 ? 2 : 1),
               $sformatf("%0d global resets, expected %0d", globals, global_after >= 0 ? 2 : 1));
 
-        // every row exposed alike from its second read on
-        frame_rows = rows + blank;
-        exposed = (exposure > 0 && exposure < frame_rows ? exposure : frame_rows - 1) * period
-                  + registers[T_ROW_ON] - registers[T_ROW_OFF];
-        check(exposures.size() >= rows, $sformatf("only %0d exposures measured", exposures.size()));
-        foreach (exposures[index])
-            check(exposures[index] - exposed <= 1 && exposed - exposures[index] <= 1,
-                  $sformatf("row %0d exposed for %0d clocks, expected %0d", exposed_rows[index],
-                            exposures[index], exposed));
+        check(exposures >= rows, $sformatf("only %0d exposures measured", exposures));
 
         cases++;
         $display("case %s: %0d reads, %0d exposures, %0d checks, %0d failed, model within %.1f mV",
-                 name, reads_done, exposures.size(), case_checks, case_failures, worst_error * 1e3);
+                 name, reads_done, exposures, case_checks, case_failures, worst_error * 1e3);
     endtask
 
     initial begin
@@ -544,8 +547,9 @@ module sequencer_bench;
             registers[address] = DEFAULTS[address];
 
         //       name                              rows cols slot blank exp frames global compressed
-        run_case("one column, default timing",       4,   1, 200,   0,  0,  3,   -1, 1'b0);
-        run_case("four columns, exposure 2",         4,   4, 200,   0,  2,  3,   -1, 1'b0);
+        // (global: reads before a global reset is asked for)
+        run_case("one column, default timing",       4,  -1,  -1,  -1,  0,  3,   -1, 1'b0);
+        run_case("four columns, exposure 2",         4,   4,  -1,   0,  2,  3,   -1, 1'b0);
         run_case("three columns, 1 us bus reset",    5,   3, 177,   0,  1,  3,   -1, 1'b0);
         run_case("blank rows, pointer through them", 3,   2, 200,   2,  4,  3,   -1, 1'b0);
         run_case("whole-frame exposure, blank rows", 4,   1, 200,   3,  0,  3,   -1, 1'b0);
