@@ -132,8 +132,27 @@ Address  Name           Reset    Meaning
 17       t_col_on       196      column slot start
 18       t_col_off      321      column slot end
 19       t_bus_rst_on   322      bus reset on
-20       command        0        bit 0: request a global reset at the next row boundary
+20       command        0        bit 0: request a global reset at the next row boundary (write only)
+21       n_columns      1        columns scanned in each row, 1 to 128 (the product writes 128)
+22       t_slot         190      slot pitch in clocks, more than t_bus_rst_on - t_bus_rst_off
+23       blank_rows     0        empty row periods after each frame, 0 to 127
 =======  =============  =======  ============================================================
+
+Registers 16 to 19 set the first column slot, and every further column repeats them t_slot clocks later, so a row period is t_period + (n_columns - 1) t_slot. The slot pitch of 190 clocks leaves the shared amplifier 1.26 us of bus reset between slots, in which a full-scale column's residue on bus_in falls to 0.03 mV at ss. Blank rows pace frames: a blank row period runs the same CTIA phases but selects and scans nothing, and the reset pointer counts through it, so every row keeps the same exposure.
+
+The sequencer's outputs beside the switch phases:
+
+=============  =============================================================
+Output         Meaning
+=============  =============================================================
+row_en         the read row is selected, row_addr is its number
+reset_en       the reset pointer's row is selected, reset_addr is its number
+row_all        every row selected, during a global reset
+col_addr[6:0]  column of the present slot, set one clock before col rises
+col_valid      high in the last clock of each col; a converter samples out on the edge that ends it
+frame_start    high for the first clock of row 0's row period
+busy           a frame or a global reset is running
+=============  =============================================================
 
 Characteristics
 ---------------
@@ -172,7 +191,7 @@ Figure                                                          Value           
 Dark output against VZ, bright neighbours                       -4.0 to -5.9 mV      all
 Change of a dark read after a full-scale one                    3.7 mV               ff_hot
 Photodiode dark signal, steady-state read, exposure 8 rows      -0.7 to -5.0 mV      all
-Droop of a 200% pixel's samples over 128 column slots           -3.3 mV              ff_hot
+Droop of a 200% pixel's samples over 128 column slots (133 us)  -3.3 mV              ff_hot
 Drift of the stored signal under 127 bright neighbours          1.32 mV/us           ff_hot
 Full-scale output at the end of the slot against col held 3 us  0.044 mV             ss_hot
 First dark read after AVDD ramps from 0, against VZ             -3.6 to -5.9 mV      all
@@ -185,12 +204,24 @@ Worst transmission gate, 0.3 to 1.4 V                           3.21 kOhm       
 .. image:: settling.png
    :alt: settling of the stored signal
 
-Frame rate
-----------
+Frame rate and exposure
+-----------------------
 
-A product row read is the 3.9 us CTIA phase followed by one slot a column. With 128 columns the row takes about 3.9 us + 128 x 2.5 us = 324 us at 50 MHz, and a frame of 128 rows about 41 ms (24 frames a second). Shorter slots raise the frame rate at the cost of column settling: the readout amplifier needs 2.3 us to settle to 0.5 mV at ss_hot.
+With 128 columns a row period is 325 + 127 x 190 = 24,455 clocks (489.1 us at 50 MHz), and a frame of 128 rows takes 62.6 ms (16 frames a second) plus any blank rows. The exposure is exposure x 489.1 us plus 0.6 us. Shorter slots raise the frame rate at the cost of column settling: the readout amplifier needs 2.3 us to settle to 0.5 mV at ss_hot, and the bus 1.26 us to recover between slots.
+
+The photodiode's own dark current adds to every read in proportion to the exposure. The bench model's junction gives about 25.9 pA at 70 C and 0.86 pA at 27 C at 0.5 V of reverse bias, so the dark signal on Cf is about 0.26 mV/us at 70 C and 0.009 mV/us at 27 C. In the read bench, whose rows are exposed for one 19.5 us frame, it moved the steady-state dark read by 3.3 mV (ss_hot) and 4.3 mV (ff_hot) at 70 C. Scaled to product timing (an estimate from these currents, not a simulation of a whole product frame):
+
+===============  ===========  ============  ============
+Exposure (rows)  Time         27 C          70 C
+===============  ===========  ============  ============
+1                0.49 ms      4 mV          127 mV
+8 (reset value)  3.9 ms       34 mV         saturates
+128 (one frame)  62.6 ms      540 mV        saturates
+===============  ===========  ============  ============
+
+At 70 C the exposure must therefore be one or two rows, or the frame shortened with fewer columns or shorter slots. A dark frame taken at the same exposure and temperature removes the mean, but not the dark current's shot noise.
 
 Still open
 ----------
 
-The read noise row is unmet. The real-number model, the sequencer's column scan, its self-checking bench and its flow are not finished; ``signoff/pending`` lists each open item with its reason.
+The read noise row is unmet. The real-number model and its fit are not merged yet, so the sequencer's self-checking bench, which runs around the model, is not measured; ``signoff/pending`` lists each open item with its reason.

@@ -222,3 +222,8 @@ LVT 14/14 (chosen)   0.467           -0.90         64.3 deg         0.394       
 ===================  ==============  ============  ===============  ==============  ===========
 
 The kit's standard nfet matches better than the LVT one, but as a mirror load it raises the readout part from 86.7 to 98.9 e- and the bus-reset part from 64.6 to 71.7 e- at ss, and it moves the systematic offset, which the flip doubles onto every dark read. The LVT mirror at 14/14 keeps W/L and the noise, and takes the mirror's share of the offset down by 1/L. With the extracted core, as the sign-off run simulates it, readout_offset then reads 0.401 mV (signoff sim readout_offset, tt, 30 samples).
+
+Column scan and the bus reset between slots
+-------------------------------------------
+
+The column scan repeats the bus-reset and col edges of the first slot every t_slot clocks. A scratch deck that read one full-scale row into two slots on the bench's single column measured how far bus_in still was from its final value as the bus reset recovered: 0.02 mV at tt and 0.21 mV at ss_cold after 1.0 us, 0.03 mV at ss after 1.25 us (schematic with the extracted core). About half of that reaches the next column's output, so the slot pitch is 190 clocks, which leaves 1.26 us of bus reset. A product row of 128 columns is then 24,455 clocks (489 us), and the settle bench now holds its 200% pixel's samples for 483 us, the time from the sample to the last column, where it held 133 us (one row of 1 us slots) before. The sequencer's outputs with the reset values and one column are unchanged clock for clock, which an Icarus lockstep comparison of the two RTL versions over 1.66 million clocks of random register settings showed (scratch bench, not kept).
