@@ -159,24 +159,24 @@ Characteristics
 
 Worst value over the corners (tt 1.8 V 27 C, ss_cold 1.7 V 0 C, ss_hot 1.7 V 70 C, ff_hot 1.9 V 70 C) from the CI run of 2026-12-22 (``.ci/run`` on a clean clone of commit 412d3d3, ``signoff run signoff/hawser_column.toml``). Every whole-channel bench simulates ctia_ota, ctia_feedback and cds_sh from their extraction (capacitance only); the other blocks are schematics with junction areas and estimated wiring. Source "extracted" below means a whole-channel bench with that core; "schematic" means a bench of schematic blocks only. The noise and settling plots are drawn by ``doc/plots.py`` (``make plots``) from that run's folders, and the layout picture by ``layout/render.py`` from ``make layout``.
 
-==============================================  ===============  ==============  ==========  ==========
-Figure                                          Limit            Worst           Corner      Source
-==============================================  ===============  ==============  ==========  ==========
-Full-scale minus dark output, typical           0.665 to 0.735 V 0.691 V         tt          extracted
-Full-scale minus dark output, every corner      0.58 to 0.85 V   0.604 V         ss_cold     extracted
-Settling to 0.5 mV after the row edge           1.5 us           1.41 us         ss_hot      extracted
-Linear output swing                             0.7 V            0.702 V         ss_hot      extracted
-INL, 5 to 95% of full scale, eleven reads       0.3% FS          0.109% FS       ff_hot      extracted
-AVDD rejection at 1 MHz during transfer         40 dB            42.5 dB         ff_hot      extracted
-Read noise at 70 C (.noise and kT/C estimate)   250 e-           260.9 e-        ss          extracted
-Output offset, mismatch sigma, 30 samples       2 mV             0.96 mV         tt          extracted
-Power, one column and the shared amplifier      130 uW           121.0 uW        tt          extracted
-CTIA phase margin, whole bitline                60 deg           70.1 deg        ss_cold     extracted
-Readout amplifier phase margin, 2 pF            60 deg           64.3 deg        ff_hot      schematic
-Sequencer outputs unknown after reset           0                0                           Icarus
-Error under 100 mV, 25 MHz AVDD ripple          1 mV (stretch)   15.5 mV         ss_cold     extracted
-Settling within 1 us                            1 us (stretch)   1.41 us         ss_hot      extracted
-==============================================  ===============  ==============  ==========  ==========
+================================================  ==================  ================  ============  ==========
+Figure                                            Limit               Worst             Corner        Source
+================================================  ==================  ================  ============  ==========
+Full-scale minus dark output, typical             0.665 to 0.735 V    0.691 V           tt            extracted
+Full-scale minus dark output, every corner        0.58 to 0.85 V      0.604 V           ss_cold       extracted
+Settling to 0.5 mV after the row edge             1.5 us              1.41 us           ss_hot        extracted
+Linear output swing                               0.7 V               0.702 V           ss_hot        extracted
+INL, 5 to 95% of full scale, eleven reads         0.3% FS             0.109% FS         ff_hot        extracted
+AVDD rejection at 1 MHz during transfer           40 dB               42.5 dB           ff_hot        extracted
+Read noise at 70 C (.noise and kT/C estimate)     250 e-              260.9 e-          ss            extracted
+Output offset, mismatch sigma, 30 samples         2 mV                0.96 mV           tt            extracted
+Power, one column and the shared amplifier        130 uW              121.0 uW          tt            extracted
+CTIA phase margin, whole bitline                  60 deg              70.1 deg          ss_cold       extracted
+Readout amplifier phase margin, 2 pF              60 deg              64.3 deg          ff_hot        schematic
+Sequencer outputs unknown after reset             0                   0                               Icarus
+Error under 100 mV, 25 MHz AVDD ripple            1 mV (stretch)      15.5 mV           ss_cold       extracted
+Settling within 1 us                              1 us (stretch)      1.41 us           ss_hot        extracted
+================================================  ==================  ================  ============  ==========
 
 The read noise misses its limit after three recorded design attempts and is listed as open. At ss and 70 C its parts are the photodiode reset (174 e-), the CTIA (148 e-), the readout amplifier (88 e-), the bus-reset sample (65 e-), the CTIA noise stored on the pixel (54 e-) and the sample kT/C (33 e-).
 
