@@ -10,16 +10,17 @@ work=$root/build/flow
 
 # Start from nothing, so that no report of an earlier run can be read.
 rm -rf "$work"
-mkdir -p "$work/tmp" "$work/runtime"
+mkdir -p "$work/tmp" "$work/home" "$work/runtime"
 chmod 700 "$work/runtime"
 
-# scratch files of Yosys, ABC and Qt
-export TMPDIR=$work/tmp XDG_RUNTIME_DIR=$work/runtime
-
-# The flow's tools write some files into their working folder, so it runs
-# from ours and never from FLOW_HOME.
+# The tools keep scratch files, caches and history under TMPDIR, HOME and
+# XDG_RUNTIME_DIR, so all three point into our folder, and the flow runs
+# from it because OpenROAD writes into its working folder. TMPDIR is
+# relative because this Yosys hangs in ABC when the path is 36 characters
+# or longer.
 cd "$work"
-if ! make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" \
+if ! env TMPDIR=tmp HOME="$work/home" XDG_RUNTIME_DIR="$work/runtime" \
+        make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" \
         WORK_HOME="$work" NUM_CORES=1 finish > flow.log 2>&1; then
     tail -n 30 flow.log >&2
     echo "sequencer_flow: the flow failed, see build/flow/flow.log" >&2
