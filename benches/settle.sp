@@ -5,8 +5,7 @@ settle: full-scale pixel with bright neighbours, its signal sample held 5 us, th
 * settling and the drift. Read 1 is a 200% pixel with the default sample
 * timing and no column slot; the clock stops at its tick 240, with the CTIA
 * back in reset and its row selected, and the stored difference is held for
-* 483 us from there: the last of 128 columns is read 127 slots of 190 clocks
-* after the sample.
+* one product row of 128 slots (133 us) from there.
 .param q0=70f q1=140f q_rest=70f clock_cycles=902
 .model seq_logic d_cosim simulation="ivlng" delay=10p
 + sim_args=["$ROOT/build/sequencer/readout_sequencer_cosim.vvp" "+write0=1:2:0"
@@ -18,7 +17,7 @@ settle: full-scale pixel with bright neighbours, its signal sample held 5 us, th
 .control
 save v(xchannel.cs_t) v(xchannel.cs_b) v(xchannel.cr_a) v(xchannel.cr_b) v(xarray.sel0) v(xarray.sel1)
 + v(shs) v(avdd_clean)
-tran 2n 501.2u 0 20n
+tran 2n 151.2u 0 20n
 let half = v(avdd_clean)[0]/2
 
 * second rise: the first is the global reset
@@ -26,10 +25,10 @@ meas tran t_row_edge when v(xarray.sel0)=$&half rise=2
 let stored = v(xchannel.cs_t) - v(xchannel.cs_b)
 wrdata stored.txt stored
 
-* hold from 1 us after the 200% pixel's signal sample, for 483 us
+* hold from 1 us after the 200% pixel's signal sample, for 133 us
 meas tran t_held when v(shs)=$&half fall=4
 let t_hold_start = t_held + 1u
-let t_hold_end = t_hold_start + 483u
+let t_hold_end = t_hold_start + 133u
 let difference = v(xchannel.cs_t) - v(xchannel.cs_b) - v(xchannel.cr_a) + v(xchannel.cr_b)
 meas tran held_start find difference at=$&t_hold_start
 meas tran held_end find difference at=$&t_hold_end

@@ -192,6 +192,7 @@ Dark output against VZ, bright neighbours                       -4.0 to -5.9 mV 
 Change of a dark read after a full-scale one                    3.7 mV               ff_hot
 Photodiode dark signal, steady-state read, exposure 8 rows      -0.7 to -5.0 mV      all
 Droop of a 200% pixel's samples over 128 column slots (133 us)  -3.3 mV              ff_hot
+The same over a product row (483 us), one run                     -4.1 mV              ff_hot
 Drift of the stored signal under 127 bright neighbours          1.32 mV/us           ff_hot
 Full-scale output at the end of the slot against col held 3 us  0.044 mV             ss_hot
 First dark read after AVDD ramps from 0, against VZ             -3.6 to -5.9 mV      all

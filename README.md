@@ -31,7 +31,8 @@ Worst value over the corners (tt 1.8 V 27 C, ss_cold 1.7 V 0 C, ss_hot 1.7 V 70 
 | CTIA phase margin, whole bitline | at least 60 deg | 70.1 deg | ss_cold | met |
 | Readout amplifier phase margin, 2 pF and the bus, both states | at least 60 deg | 64.3 deg | ff_hot | met |
 | Sequencer outputs unknown after reset (Icarus) | 0 | 0 | | met |
-| Model against transistors, sequencer bench, sequencer flow | | | | not built, listed |
+| Sequencer flow, sky130hd: violations, setup and hold slack (5% derate) | 0, at least 0, at least 0 ns | 0, 7.34 ns, 0.126 ns | slow corner | met (CI run of 2026-12-22 on commit 11639eb) |
+| Model against transistors, sequencer bench around the model | | | | not merged yet, listed |
 | Output error under 100 mV, 25 MHz ripple (stretch) | at most 1 mV | 15.5 mV | ss_cold | stretch, missed |
 | Settling within 1 us (stretch) | at most 1 us | 1.41 us | ss_hot | stretch, missed |
 
@@ -41,7 +42,7 @@ The benches also print figures for the datasheet (worst over the corners unless 
 
 Each drawn block passes DRC and LVS and one row of its own in its configuration (`signoff/ctia_ota.toml`, `ctia_feedback.toml`, `cds_sh.toml`): the OTA's open-loop DC gain (at least 70 dB, 70.9 dB at ss_hot), Cf with its wiring (98 to 102 fF at tt, 101.4 fF; over the corners a stretch row, 115.9 fF at ss_hot against the schematic's 115 fF) and the C_R to C_S ratio (0.998 to 1.002, 0.99994). The layout fault planted in `cds_sh.toml` (a C_S unit's top-plate vias drawn off its plate) is caught by LVS. At the crossings of the ranges that the corners leave out every block works and meets its rows (`make crossings`, table in the design notes); the block-level rows there are signed off in `signoff/crossings.toml`. The channel needs a wake-up time of 15 us after AVDD before rst_n is released.
 
-Every row that is not met stands in `signoff/pending` with its reason, together with the parts not built yet: the real-number model, the sequencer's column scan, self-checking bench and flow, the planted faults that come with them, and the datasheet.
+Every row that is not met stands in `signoff/pending` with its reason, together with the parts not finished: the real-number model, the sequencer's self-checking bench (its sequence checks are built and wait for the model), the planted faults that come with them, and the datasheet (`doc/datasheet.rst`, drafted).
 
 ## Use
 
@@ -55,7 +56,7 @@ make plots       # the datasheet's plots in doc/, from the folders that make che
 
 `make check` needs `signoff`, the sign-off command installed on these machines. It is the project's sign-off: its last line is the verdict, and only SIGNOFF PASS is signed off. While rows or parts stand in `signoff/pending`, the verdict is SIGNOFF OPEN. The other tools are ngspice 45 with its d_cosim code model and ivlng, Icarus Verilog, Verilator (lint), KLayout's Python module (`$PYTHON_EXE`), Python 3 with pytest, and the sky130A PDK under `$PDK_ROOT`.
 
-The channel needs 15 us after AVDD is up before rst_n is released: the bias lines settle about 12 us after the supply (see the design notes). A row read takes 325 clocks of 20 ns (6.5 us) with one column slot of 2.5 us; a product row has 128 slots.
+The channel needs 15 us after AVDD is up before rst_n is released: the bias lines settle about 12 us after the supply (see the design notes). A row read takes 325 clocks of 20 ns (6.5 us) with one column slot of 2.5 us; a product row of 128 columns takes 24,455 clocks (489 us), one slot of 190 clocks a column.
 
 ## Repository
 
