@@ -6,7 +6,7 @@ LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SEQUENCER_VVP := build/sequencer/readout_sequencer_cosim.vvp
 
-.PHONY: all build netlists lint sequencer sequencer_bench layout test read flow signoff check crossings plots clean
+.PHONY: all build netlists lint sequencer sequencer_bench layout test read flow linearity signoff check crossings plots inl_plot clean
 
 all: build
 
@@ -55,11 +55,25 @@ crossings: build
 	    signoff sim signoff/crossings.toml $$bench --corner $(CROSSING_CORNERS) -j 4 2>&1 | tee build/crossings/$$bench.log; \
 	done
 
+# the model's full sweep at typical, 0 to 130% of full scale in 0.1% steps,
+# with its parameters fitted to the block simulations of the same run
+LINEARITY_RUN := build/signoff/hawser_column.sim.model/spec/model/tt
+linearity: build
+	signoff sim signoff/hawser_column.toml model --corner tt
+	mkdir -p build/linearity
+	cp $(LINEARITY_RUN)/linearity.csv $(LINEARITY_RUN)/model_parameters.json build/linearity/
+
 # the datasheet's plots, from the spec folders that make check (or make signoff) leaves
 SPEC_RUN ?= build/signoff/hawser_column/spec
 plots:
 	$(PYTHON) -m pip install -q --disable-pip-version-check matplotlib
 	$(PYTHON) doc/plots.py $(SPEC_RUN) doc
+
+# the INL plot: the model's sweep beside the inl bench's eleven reads at typical
+inl_plot: linearity
+	signoff sim signoff/hawser_column.toml inl --corner tt
+	$(PYTHON) -m pip install -q --disable-pip-version-check matplotlib
+	$(PYTHON) doc/plots.py build/signoff/hawser_column.sim.inl/spec doc --sweep build/linearity/linearity.csv --only-inl
 
 signoff: build
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done

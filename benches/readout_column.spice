@@ -1,9 +1,10 @@
 * The shared readout amplifier with one column, its phase drivers and the bus load
 .include bus_load.spice
 
-* Levels the column samples (vr, vs) and the column slot (t_col to t_col_end);
-* the sample edges follow the sequencer's register defaults
-.param vr=0.5 vs=0.5 t_col=3.92u t_col_end=6.92u
+* Levels the column samples (vr, vs), the end of the bus reset and the column
+* slot (t_col to t_col_end); the sample edges follow the sequencer's register
+* defaults
+.param vr=0.5 vs=0.5 t_col=3.92u t_col_end=6.92u t_bus_off=3.9u
 
 * supplies, references and bias
 vavdd avdd 0 {vdd}
@@ -27,7 +28,7 @@ vshr shr_a avss pwl(0 {vdd} 1.94u {vdd} 1.941u 0)
 vshr_bot shr_bot_a avss pwl(0 {vdd} 1.92u {vdd} 1.921u 0)
 vshs shs_a avss pwl(0 {vdd} 1.22u {vdd} 1.221u 0 2.04u 0 2.041u {vdd} 3.52u {vdd} 3.521u 0)
 vshs_bot shs_bot_a avss pwl(0 {vdd} 1.20u {vdd} 1.201u 0 2.02u 0 2.021u {vdd} 3.50u {vdd} 3.501u 0)
-vbus_rst bus_rst_a avss pwl(0 {vdd} 3.90u {vdd} 3.901u 0 {t_col_end+20n} 0 {t_col_end+21n} {vdd})
+vbus_rst bus_rst_a avss pwl(0 {vdd} {t_bus_off} {vdd} {t_bus_off+1n} 0 {t_col_end+20n} 0 {t_col_end+21n} {vdd})
 vcol col_a avss pwl(0 0 {t_col} 0 {t_col+1n} {vdd} {t_col_end} {vdd} {t_col_end+1n} 0)
 rshr shr_a shr_in 2k
 rshr_bot shr_bot_a shr_bot_in 2k

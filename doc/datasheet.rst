@@ -37,7 +37,8 @@ readout_amp        two-stage Miller amplifier, 5.2 pF, bus reset gate         sc
 bias_mirror        cascoded mirror from a 2 uA reference                      schematic
 row_rail           16 kOhm and 100 pF filter of the row drivers' supply       schematic
 phase_driver       CMOS gate drivers on AVDD and vrow                         schematic
-readout_sequencer  frame and phase logic                                      RTL
+readout_sequencer  frame and phase logic                                      RTL, routed
+channel model      one channel in real numbers, for logic benches and sweeps  SystemVerilog
 =================  =========================================================  ==================
 
 The drawn core is 24.0 x 162.3 um (ctia_ota), 7.5 x 11.8 um (ctia_feedback) and 24.8 x 281.3 um (cds_sh), 455 um of column height at a 30 um pitch with columns alternating above and below the array.
@@ -173,12 +174,17 @@ Output offset, mismatch sigma, 30 samples         2 mV                0.96 mV   
 Power, one column and the shared amplifier        130 uW              121.0 uW          tt            extracted
 CTIA phase margin, whole bitline                  60 deg              70.1 deg          ss_cold       extracted
 Readout amplifier phase margin, 2 pF              60 deg              64.3 deg          ff_hot        schematic
+Model against transistors, 50% of full scale      1% FS               0.138% FS         ff_hot        model bench
+Sequencer self-checking bench, failures           0                   0                               Verilator
 Sequencer outputs unknown after reset             0                   0                               Icarus
+Sequencer routing and DRC violations              0                   0                               OpenROAD
+Sequencer setup slack, slow and fast, 5% derate   0 ns                7.34 ns           slow          OpenROAD
+Sequencer hold slack, slow and fast, 5% derate    0 ns                0.126 ns          fast          OpenROAD
 Error under 100 mV, 25 MHz AVDD ripple            1 mV (stretch)      15.5 mV           ss_cold       extracted
 Settling within 1 us                              1 us (stretch)      1.41 us           ss_hot        extracted
 ================================================  ==================  ================  ============  ==========
 
-The read noise misses its limit after three recorded design attempts and is listed as open. At ss and 70 C its parts are the photodiode reset (174 e-), the CTIA (148 e-), the readout amplifier (88 e-), the bus-reset sample (65 e-), the CTIA noise stored on the pixel (54 e-) and the sample kT/C (33 e-).
+The model row comes from ``signoff sim signoff/hawser_column.toml model`` at all four corners on 2026-12-22 (the model against a whole-channel read with the core extracted), the sequencer bench from ``make sequencer_bench`` on the same day, and the three flow rows from the CI run on a clean clone of commit 11639eb. The read noise misses its limit after three recorded design attempts and is listed as open. At ss and 70 C its parts are the photodiode reset (174 e-), the CTIA (148 e-), the readout amplifier (88 e-), the bus-reset sample (65 e-), the CTIA noise stored on the pixel (54 e-) and the sample kT/C (33 e-).
 
 .. image:: noise_parts.png
    :alt: parts of the read noise
@@ -205,6 +211,49 @@ Worst transmission gate, 0.3 to 1.4 V                           3.21 kOhm       
 .. image:: settling.png
    :alt: settling of the stored signal
 
+Channel model
+-------------
+
+``model/hawser_channel_model.sv`` is one channel in real numbers, with the ports rst, shr, shs, row_en, bus_rst and col from the sequencer, the pixel's charge q_fc (fC) as a real input and vout (V) as a real output. It runs in Verilator and stands in for the transistors wherever a bench needs many reads, such as the sequencer's self-checking bench and the full linearity sweep. The CTIA output follows each phase as a dead time, a ramp at its slew rate and a single-pole tail. C_R and C_S take it when shr and shs fall, and the column read flips their difference onto the readout amplifier, which settles the same way::
+
+   Vs - Vr = ctia_dark + ctia_gain q              (Vs clipped at ctia_max)
+   Vout    = readout_zero + readout_gain (Vs - Vr + droop t_hold)
+                                                  (clipped at readout_max)
+
+The charge gain is q/Cf less the share that the CTIA's finite loop gain leaves on the bitline, and ctia_dark is the row edge's own charge. C_R and C_S add kT/C of 4 pF at the corner's temperature when a noise seed is given (``+noise_seed=N``); without one the model is noiseless, like ngspice's transient.
+
+The model bench fits these parameters at each corner from two block simulations of the corner's netlist: the CTIA with its bitline, photodiodes, row drivers and sample capacitors reading 25, 75 and 130% of full scale under the sequencer, and the sample-and-hold, column switch and readout amplifier with four stored steps and a 30 us hold. It then reads a dark and a 50% row through the model and through the whole channel on transistors, and prints the difference. Fitted values (model bench, 2026-12-22; ss_cold and ff_hot from one run, tt and ss_hot from another):
+
+======================================  ========  ========  ========  ========
+Parameter                               tt        ss_cold   ss_hot    ff_hot
+======================================  ========  ========  ========  ========
+CTIA output in reset (V)                0.5000    0.5001    0.5002    0.5001
+Step at the reset's release (mV)        3.70      1.97      1.52      5.19
+CTIA charge gain (mV/fC)                9.853     8.615     8.657     11.399
+Row edge's own step, ctia_dark (mV)     -2.90     -1.95     -1.95     -3.02
+CTIA clip, ctia_max (V)                 1.400     1.283     1.287     1.535
+CTIA dead time (ns)                     94        0         123       0
+CTIA slew rate (V/us)                   1.34      1.23      1.09      1.46
+CTIA tail time constant (ns)            81        165       73        168
+Droop of the stored difference (uV/us)  -0.017    -0.043    -0.023    0.040
+Readout zero (V)                        0.3467    0.3472    0.3470    0.3461
+Readout gain                            1.0015    1.0009    1.0014    1.0025
+Readout clip, readout_max (V)           1.399     1.400     1.400     1.398
+Bus-reset output (V)                    0.4991    0.4992    0.4991    0.4990
+Readout slew rate (V/us)                0.43      0.45      0.41      0.41
+Readout tail time constant (ns)         201       258       265       101
+Model, 50% read (V)                     0.6892    0.6470    0.6484    0.7429
+Transistors, 50% read (V)               0.6889    0.6468    0.6489    0.7439
+Difference (% of full scale)            0.044     0.024     0.067     0.138
+Model sweep INL, 5 to 95% (% FS)        0.0036    0.0105    0.0100    0.0100
+Model sweep swing (V)                   0.897     0.783     0.787     1.034
+======================================  ========  ========  ========  ========
+
+The full sweep reads every charge from 0 to 130% of full scale in 0.1% steps (1301 reads). The model bench runs it with each corner's fit (last two rows above), and ``make linearity`` runs it at typical and keeps its reads in ``build/linearity/``. Its INL over 5 to 95% is 0.004 to 0.011% of full scale, against 0.109% worst on transistors, because the model's CTIA gain is one number: the transistors' gain change along the swing is not in the model, and its INL comes from settling and clipping alone. Both clips lie at or just under 130% of full scale at every corner, so the model's swing is 0.78 V at ss. The swing bench finds 0.702 V at ss_hot, most likely because the photodiode's dark signal builds up over the bench's 58 us frame, which the model does not carry (an estimate, see the design notes on the model's swing). The plot below is drawn by ``doc/plots.py`` (``make inl_plot``) from ``make linearity`` and ``signoff sim signoff/hawser_column.toml inl --corner tt`` of 2026-12-22, the transistor reads with the core extracted.
+
+.. image:: inl.png
+   :alt: deviation from the 5 to 95% line, model sweep and eleven transistor reads
+
 Frame rate and exposure
 -----------------------
 
@@ -225,4 +274,4 @@ At 70 C the exposure must therefore be one or two rows, or the frame shortened w
 Still open
 ----------
 
-The read noise row is unmet. The real-number model and its fit are not merged yet, so the sequencer's self-checking bench, which runs around the model, is not measured; ``signoff/pending`` lists each open item with its reason.
+The read noise row is unmet, and the hold droop over a whole product row (483 us) has no bench in CI yet. ``signoff/pending`` lists each open item with its reason.

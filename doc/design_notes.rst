@@ -226,4 +226,19 @@ The kit's standard nfet matches better than the LVT one, but as a mirror load it
 Column scan and the bus reset between slots
 -------------------------------------------
 
-The column scan repeats the bus-reset and col edges of the first slot every t_slot clocks. A scratch deck that read one full-scale row into two slots on the bench's single column measured how far bus_in still was from its final value as the bus reset recovered: 0.02 mV at tt and 0.21 mV at ss_cold after 1.0 us, 0.03 mV at ss after 1.25 us (schematic with the extracted core). About half of that reaches the next column's output, so the slot pitch is 190 clocks, which leaves 1.26 us of bus reset. A product row of 128 columns is then 24,455 clocks (489 us), A 483 us hold, the time from the sample to the last column, gave -4.1 mV of droop at ff_hot (signoff sim settle --corner ff_hot, core extracted) against -3.3 mV over 133 us, but in CI the longer settle run passed signoff's 30 minutes at ff_hot on a loaded machine, so the settle bench keeps its 133 us hold and the product-row droop is listed in signoff/pending until it has a deck of its own. The sequencer's outputs with the reset values and one column are unchanged clock for clock, which an Icarus lockstep comparison of the two RTL versions over 1.66 million clocks of random register settings showed (scratch bench, not kept).
+The column scan repeats the bus-reset and col edges of the first slot every t_slot clocks. A scratch deck that read one full-scale row into two slots on the bench's single column measured how far bus_in still was from its final value as the bus reset recovered: 0.02 mV at tt and 0.21 mV at ss_cold after 1.0 us, 0.03 mV at ss after 1.25 us (schematic with the extracted core). About half of that reaches the next column's output, so the slot pitch is 190 clocks, which leaves 1.26 us of bus reset. A product row of 128 columns is then 24,455 clocks (489 us). A 483 us hold, the time from the sample to the last column, gave -4.1 mV of droop at ff_hot (signoff sim settle --corner ff_hot, core extracted) against -3.3 mV over 133 us, but in CI the longer settle run passed signoff's 30 minutes at ff_hot on a loaded machine, so the settle bench keeps its 133 us hold and the product-row droop is listed in signoff/pending until it has a deck of its own. The sequencer's outputs with the reset values and one column are unchanged clock for clock, which an Icarus lockstep comparison of the two RTL versions over 1.66 million clocks of random register settings showed (scratch bench, not kept).
+
+Samples read on the gate edge
+-----------------------------
+
+The first fit of the model read the CTIA output, and the readout deck's stimulus, where the sample gate crossed half the supply. The gate's edge couples into the node through the switch, and the same 0.5 V level read 0.479 V in one run of the readout deck and 0.497 V in the next, because the solver's time points fell differently on the edge. Every sample is now read 5 ns before the bottom-plate switch opens, which is the instant the capacitor's charge is fixed, and the switches' own injection is left to the readout deck, which samples through them and carries it in its zero.
+
+Verilator stopped on a register file with no writes
+---------------------------------------------------
+
+The model's read bench first held cfg_we low for the whole run. Verilator 5.046 then stopped with an internal error in its gate optimisation (V3Gate, "Consumer doesn't match lhs of assign") at the sequencer's register write. The bench now writes the row count once after reset, as every other bench does, and the error is gone.
+
+The model's swing against the swing bench
+-----------------------------------------
+
+At ss the CTIA block reads 130% of full scale within 0.6 mV of the line through its 25% and 75% reads, and the readout deck's fourth step (1.05 V over the reset level, 1.40 V out) lies on its line at every corner run so far, so the model reads a swing of 0.78 V at ss, while the swing bench finds 0.702 V at ss_hot. The swing bench reads its nine rows in one frame over about 58 us, and at 70 C the photodiode's dark current (0.26 mV/us on Cf) puts roughly 12 mV more on its last rows than on its first two, beyond the 7 mV band of the swing figure. The model carries no dark current, so its swing is that of the circuit alone. This is an estimate from the dark current, not a separate run. Each clip sits at the highest level its deck read on the line unless that read falls more than 1 mV under it, so the model is exact up to 130% of full scale and says nothing beyond it.

@@ -66,25 +66,33 @@ def noise_plot(spec, out):
     figure.savefig(out, dpi=100)
 
 
+def model_sweep(path):
+    """(share of full scale, output) of each read of the model's sweep, from its CSV."""
+    lines = pathlib.Path(path).read_text().splitlines()
+    if not lines or lines[0] != "charge_fc,vout_v":
+        raise results.MissingResult(f"{path} is not a model sweep")
+    rows = [line.split(",") for line in lines[1:] if line.strip()]
+    return [(float(charge) / 70.0, float(output)) for charge, output in rows]
+
+
 def inl_plot(spec, sweep, out):
     figure, axis = plt.subplots(figsize=(6, 3.4))
-    rows = results.table(sweep, 2)
-    levels = [row[0] for row in rows]
-    outputs = [row[1] for row in rows]
-    inside = [(level, output) for level, output in zip(levels, outputs) if 0.05 <= level <= 0.95]
+    reads = model_sweep(sweep)
+    inside = [(level, output) for level, output in reads if 0.05 - 1e-9 <= level <= 0.95 + 1e-9]
     line = transfer.line_through(inside[0], inside[-1])
-    axis.plot([level * 100 for level, _ in inside],
-              [(output - line(level)) / transfer.FULL_SCALE_V * 100 for level, output in inside],
-              label="model, full sweep", linewidth=1)
+    axis.plot([level * 100 for level, _ in reads],
+              [(output - line(level)) / transfer.FULL_SCALE_V * 100 for level, output in reads],
+              label="model, 1301 reads (make linearity, tt)", linewidth=1)
     tran_levels, tran_outputs = transfer.reads(spec / "inl" / "tt", "inl", 11)
     pairs = sorted(zip(tran_levels, tran_outputs))
     tran_line = transfer.line_through(pairs[0], pairs[-1])
     axis.plot([level * 100 for level, _ in pairs],
               [(output - tran_line(level)) / transfer.FULL_SCALE_V * 100 for level, output in pairs],
-              "o", label="transistors, eleven reads (tt, core extracted)")
+              "o", label="transistors, eleven reads (inl bench, tt, core extracted)")
+    axis.set_ylim(-0.4, 0.4)
     axis.set_xlabel("charge (% of full scale)")
-    axis.set_ylabel("INL (% of full scale)")
-    axis.set_title("Charge-to-voltage INL, 5 to 95% of full scale", fontsize=9)
+    axis.set_ylabel("deviation from the 5-95% line (% of FS)")
+    axis.set_title("Charge-to-voltage linearity, model sweep and transistor reads", fontsize=9)
     axis.legend(fontsize=8)
     figure.tight_layout()
     figure.savefig(out, dpi=100)
@@ -94,10 +102,12 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("spec", type=pathlib.Path, help="the sign-off run's spec folder")
     parser.add_argument("out", type=pathlib.Path, help="folder for the PNG files")
-    parser.add_argument("--sweep", type=pathlib.Path, help="the model's linearity sweep (level, output)")
+    parser.add_argument("--sweep", type=pathlib.Path, help="the model's linearity sweep (make linearity)")
+    parser.add_argument("--only-inl", action="store_true", help="make the INL plot alone")
     arguments = parser.parse_args()
-    settling_plot(arguments.spec, arguments.out / "settling.png")
-    noise_plot(arguments.spec, arguments.out / "noise_parts.png")
+    if not arguments.only_inl:
+        settling_plot(arguments.spec, arguments.out / "settling.png")
+        noise_plot(arguments.spec, arguments.out / "noise_parts.png")
     if arguments.sweep:
         inl_plot(arguments.spec, arguments.sweep, arguments.out / "inl.png")
 

@@ -15,7 +15,7 @@ With C_R = C_S the output is Vout = (Vs - Vr) + 2 VREF - V0, where Vs and Vr are
 
 ## Results
 
-Worst value over the corners (tt 1.8 V 27 C, ss_cold 1.7 V 0 C, ss_hot 1.7 V 70 C, ff_hot 1.9 V 70 C, with mismatch where the row asks) from the CI run of 2026-12-22 (`.ci/run` on a clean clone of commit 412d3d3, which runs `signoff run signoff/hawser_column.toml`). Every whole-channel bench simulates ctia_ota, ctia_feedback and cds_sh from their extracted layout (capacitance only); the bias mirror, row rail, phase drivers, column switch, readout amplifier and pixel column are schematics with junction areas and estimated wiring. signoff's table calls each row "met on the schematic" because the configuration is of kind models; the block rows below say where a block alone was judged. There is no model yet.
+Worst value over the corners (tt 1.8 V 27 C, ss_cold 1.7 V 0 C, ss_hot 1.7 V 70 C, ff_hot 1.9 V 70 C, with mismatch where the row asks) from the CI run of 2026-12-22 (`.ci/run` on a clean clone of commit 412d3d3, which runs `signoff run signoff/hawser_column.toml`). Every whole-channel bench simulates ctia_ota, ctia_feedback and cds_sh from their extracted layout (capacitance only); the bias mirror, row rail, phase drivers, column switch, readout amplifier and pixel column are schematics with junction areas and estimated wiring. signoff's table calls each row "met on the schematic" because the configuration is of kind models; the block rows below say where a block alone was judged. The model and sequencer-bench rows come from later runs, named in their rows.
 
 | Figure | Specification | Worst | Where | Status |
 |---|---|---|---|---|
@@ -32,7 +32,8 @@ Worst value over the corners (tt 1.8 V 27 C, ss_cold 1.7 V 0 C, ss_hot 1.7 V 70 
 | Readout amplifier phase margin, 2 pF and the bus, both states | at least 60 deg | 64.3 deg | ff_hot | met |
 | Sequencer outputs unknown after reset (Icarus) | 0 | 0 | | met |
 | Sequencer flow, sky130hd: violations, setup and hold slack (5% derate) | 0, at least 0, at least 0 ns | 0, 7.34 ns, 0.126 ns | slow corner | met (CI run of 2026-12-22 on commit 11639eb) |
-| Model against transistors, sequencer bench around the model | | | | not merged yet, listed |
+| Real-number model against a whole-channel read at 50% of full scale | at most 1% FS | 0.138% (0.024 to 0.138) | ff_hot | met (`signoff sim ... model`, all four corners, 2026-12-22) |
+| Sequencer self-checking bench around the model, failures | 0 | 0 (7 cases) | | met (`make sequencer_bench`, 2026-12-22) |
 | Output error under 100 mV, 25 MHz ripple (stretch) | at most 1 mV | 15.5 mV | ss_cold | stretch, missed |
 | Settling within 1 us (stretch) | at most 1 us | 1.41 us | ss_hot | stretch, missed |
 
@@ -42,7 +43,9 @@ The benches also print figures for the datasheet (worst over the corners unless 
 
 Each drawn block passes DRC and LVS and one row of its own in its configuration (`signoff/ctia_ota.toml`, `ctia_feedback.toml`, `cds_sh.toml`): the OTA's open-loop DC gain (at least 70 dB, 70.9 dB at ss_hot), Cf with its wiring (98 to 102 fF at tt, 101.4 fF; over the corners a stretch row, 115.9 fF at ss_hot against the schematic's 115 fF) and the C_R to C_S ratio (0.998 to 1.002, 0.99994). The layout fault planted in `cds_sh.toml` (a C_S unit's top-plate vias drawn off its plate) is caught by LVS. At the crossings of the ranges that the corners leave out every block works and meets its rows (`make crossings`, table in the design notes); the block-level rows there are signed off in `signoff/crossings.toml`. The channel needs a wake-up time of 15 us after AVDD before rst_n is released.
 
-Every row that is not met stands in `signoff/pending` with its reason, together with the parts not finished: the real-number model, the sequencer's self-checking bench (its sequence checks are built and wait for the model), the planted faults that come with them, and the datasheet (`doc/datasheet.rst`, drafted).
+Four planted faults are [[fault]] entries that CI runs on copies: the CTIA tail bias decoupled to AVSS (caught by the supply rejection row), C_R's plate returned to VREF instead of V0 in the level above the blocks (caught by the model row: 21.5% at tt, because every block alone is unchanged), a reset pointer that wraps one row late (caught by the sequencer bench, 11 failures) and the C_S vias drawn off their plate (caught by LVS in `signoff/cds_sh.toml`).
+
+Every row that is not met stands in `signoff/pending` with its reason, together with the parts not finished: the hold droop over a whole product row has no bench in CI yet.
 
 ## Use
 
@@ -52,9 +55,13 @@ make check       # what CI runs: build, unit tests, then signoff run on every co
 make layout      # draws the core into build/layout/ (make doc/layout.png redraws its picture)
 make crossings   # each block's shortest bench at the four crossings of the ranges, outside CI
 make plots       # the datasheet's plots in doc/, from the folders that make check leaves
+make linearity   # the model's full sweep, 0 to 130% of full scale in 0.1% steps, fitted at typical
+make inl_plot    # doc/inl.png: that sweep beside the inl bench's eleven transistor reads
+make sequencer_bench  # the sequencer's self-checking bench around the model, in Verilator
+make flow        # the sequencer through the stock OpenROAD flow on sky130hd, into build/flow/
 ```
 
-`make check` needs `signoff`, the sign-off command installed on these machines. It is the project's sign-off: its last line is the verdict, and only SIGNOFF PASS is signed off. While rows or parts stand in `signoff/pending`, the verdict is SIGNOFF OPEN. The other tools are ngspice 45 with its d_cosim code model and ivlng, Icarus Verilog, Verilator (lint), KLayout's Python module (`$PYTHON_EXE`), Python 3 with pytest, and the sky130A PDK under `$PDK_ROOT`.
+`make check` needs `signoff`, the sign-off command installed on these machines. It is the project's sign-off: its last line is the verdict, and only SIGNOFF PASS is signed off. While rows or parts stand in `signoff/pending`, the verdict is SIGNOFF OPEN. The other tools are ngspice 45 with its d_cosim code model and ivlng, Icarus Verilog, Verilator, OpenROAD-flow-scripts under `$FLOW_HOME`, KLayout's Python module (`$PYTHON_EXE`), Python 3 with pytest, and the sky130A PDK under `$PDK_ROOT`.
 
 The channel needs 15 us after AVDD is up before rst_n is released: the bias lines settle about 12 us after the supply (see the design notes). A row read takes 325 clocks of 20 ns (6.5 us) with one column slot of 2.5 us; a product row of 128 columns takes 24,455 clocks (489 us), one slot of 190 clocks a column.
 
@@ -65,8 +72,10 @@ The channel needs 15 us after AVDD is up before rst_n is released: the bias line
 | `circuits/` | one hand-written subcircuit a block, and `column_channel.spice`, the level above |
 | `benches/` | ngspice decks (one a bench) and the bench models: photodiodes, bitline wire, row drivers and lines, the 127 further columns on the bus, and the sequencer drive |
 | `rtl/` | the readout sequencer |
-| `tb/` | the d_cosim wrappers, the reset test bench and the frame test bench |
-| `hawser/` | measurements that the benches run after ngspice (settling fit, INL, swing, ripple, noise integration, reset test) |
+| `model/` | the real-number model of one channel |
+| `tb/` | the d_cosim wrappers, the reset and frame test benches, the self-checking bench and the model's read bench |
+| `hawser/` | measurements that the benches run after ngspice (settling fit, INL, swing, ripple, noise integration, reset test), the model bench and its parameter fit, the sequencer bench and the flow report |
+| `flow/` | the OpenROAD flow script and its configuration for the sequencer |
 | `tests/` | unit tests of `hawser/` and of the sequencer, and `tests/faults/`, the planted faults |
 | `layout/` | `draw_core.py`, the klayout.db script that draws ctia_ota, ctia_feedback and cds_sh into `build/layout/`, and `render.py`, which draws `doc/layout.png` |
 | `scripts/` | `make_netlists.py`, which writes the netlists that repeat (the 128-row column and array, the sequencer drive and the multi-read decks) |
