@@ -174,7 +174,7 @@ Output offset, mismatch sigma, 30 samples         2 mV                0.96 mV   
 Power, one column and the shared amplifier        130 uW              121.0 uW          tt            extracted
 CTIA phase margin, whole bitline                  60 deg              70.1 deg          ss_cold       extracted
 Readout amplifier phase margin, 2 pF              60 deg              64.3 deg          ff_hot        schematic
-Model against transistors, 50% of full scale      1% FS               0.138% FS         ff_hot        model bench
+Model against transistors, 50% of full scale      1% FS               0.138% FS         ff_hot        model, extracted
 Sequencer self-checking bench, failures           0                   0                               Verilator
 Sequencer outputs unknown after reset             0                   0                               Icarus
 Sequencer routing and DRC violations              0                   0                               OpenROAD
@@ -184,7 +184,7 @@ Error under 100 mV, 25 MHz AVDD ripple            1 mV (stretch)      15.5 mV   
 Settling within 1 us                              1 us (stretch)      1.41 us           ss_hot        extracted
 ================================================  ==================  ================  ============  ==========
 
-The model row comes from ``signoff sim signoff/hawser_column.toml model`` at all four corners on 2026-12-22 (the model against a whole-channel read with the core extracted), the sequencer bench from ``make sequencer_bench`` on the same day, and the three flow rows from the CI run on a clean clone of commit 11639eb. The read noise misses its limit after three recorded design attempts and is listed as open. At ss and 70 C its parts are the photodiode reset (174 e-), the CTIA (148 e-), the readout amplifier (88 e-), the bus-reset sample (65 e-), the CTIA noise stored on the pixel (54 e-) and the sample kT/C (33 e-).
+The model row (the model against a whole-channel read with the core extracted), the sequencer bench and the three flow rows come from the CI run of 2026-12-22 on a clean clone of commit b9e85bf. The read noise misses its limit after three recorded design attempts and is listed as open. At ss and 70 C its parts are the photodiode reset (174 e-), the CTIA (148 e-), the readout amplifier (88 e-), the bus-reset sample (65 e-), the CTIA noise stored on the pixel (54 e-) and the sample kT/C (33 e-).
 
 .. image:: noise_parts.png
    :alt: parts of the read noise
@@ -198,7 +198,7 @@ Dark output against VZ, bright neighbours                       -4.0 to -5.9 mV 
 Change of a dark read after a full-scale one                    3.7 mV               ff_hot
 Photodiode dark signal, steady-state read, exposure 8 rows      -0.7 to -5.0 mV      all
 Droop of a 200% pixel's samples over 128 column slots (133 us)  -3.3 mV              ff_hot
-The same over a product row (483 us), one run                     -4.1 mV              ff_hot
+Droop over a product row (483 us), separate run                 -4.1 mV              ff_hot
 Drift of the stored signal under 127 bright neighbours          1.32 mV/us           ff_hot
 Full-scale output at the end of the slot against col held 3 us  0.044 mV             ss_hot
 First dark read after AVDD ramps from 0, against VZ             -3.6 to -5.9 mV      all
@@ -207,6 +207,8 @@ First-frame offset after the global reset, sigma (mean)         0.96 mV (-6.2 mV
 Readout amplifier input offset, sigma, 30 samples               0.40 mV              tt
 Worst transmission gate, 0.3 to 1.4 V                           3.21 kOhm            ss_cold
 ==============================================================  ===================  ==========
+
+The 483 us droop comes from one ``signoff sim signoff/hawser_column.toml settle --corner ff_hot`` run with the hold lengthened, core extracted, not from CI. The settling plot is drawn from the CI run on 412d3d3.
 
 .. image:: settling.png
    :alt: settling of the stored signal
@@ -222,7 +224,7 @@ Channel model
 
 The charge gain is q/Cf less the share that the CTIA's finite loop gain leaves on the bitline, and ctia_dark is the row edge's own charge. C_R and C_S add kT/C of 4 pF at the corner's temperature when a noise seed is given (``+noise_seed=N``); without one the model is noiseless, like ngspice's transient.
 
-The model bench fits these parameters at each corner from two block simulations of the corner's netlist: the CTIA with its bitline, photodiodes, row drivers and sample capacitors reading 25, 75 and 130% of full scale under the sequencer, and the sample-and-hold, column switch and readout amplifier with four stored steps and a 30 us hold. It then reads a dark and a 50% row through the model and through the whole channel on transistors, and prints the difference. Fitted values (model bench, 2026-12-22; ss_cold and ff_hot from one run, tt and ss_hot from another):
+The model bench fits these parameters at each corner from two block simulations of the corner's netlist: the CTIA with its bitline, photodiodes, row drivers and sample capacitors reading 25, 75 and 130% of full scale under the sequencer, and the sample-and-hold, column switch and readout amplifier with four stored steps and a 30 us hold. It then reads a dark and a 50% row through the model and through the whole channel on transistors, and prints the difference. Fitted values (``signoff sim signoff/hawser_column.toml model`` of 2026-12-22, ss_cold and ff_hot in one run and tt and ss_hot in another; the CI run on b9e85bf gave the same 50% differences). The transistor reads have the core extracted:
 
 ======================================  ========  ========  ========  ========
 Parameter                               tt        ss_cold   ss_hot    ff_hot

@@ -187,21 +187,21 @@ Crossings of the ranges
 
 ``make crossings`` (run on 2026-12-22 with the core extracted, capacitance only; ``signoff sim signoff/crossings.toml BENCH --corner ...`` for each bench, logs in build/crossings/) ran each block's shortest bench once at the four crossings of the specification's ranges that the sign-off corners leave out. Every block works at all four and every figure meets its limit, so nothing needed mending:
 
-===========================  ===========  ==============  ===========  ==========  ===============
-Figure (limit)               ss, 1.7 V,   ff, 1.7 V,      ss, 1.7 V,   ff, 1.9 V,  Bench
+===========================  ===========  ==============  ===========  ===========  ===============
+Figure (limit)               ss, 1.7 V,   ff, 1.7 V,      ss, 1.7 V,   ff, 1.9 V,   Bench
                              0 C, nom RC  70 C, low RC    0 C, low RC  70 C, hi RC
-===========================  ===========  ==============  ===========  ==========  ===============
-Worst gate (at most 5 kOhm)  3.21         1.50            3.21         1.17        switch_ron
-CTIA margin (60 deg)         73.6         76.9            77.2         69.5        ota_loop
-CTIA margin in reset         38.6         41.1            40.2         36.9        ota_loop
-CTIA output point (V)        0.5001       0.5002          0.5001       0.5001      ota_loop
-AVDD rejection (40 dB)       43.3         42.4            41.8         44.8        psrr
-Readout margin (60 deg)      79.4         68.4            70.4         84.6        buffer_loop
-Full-scale step (0.58-0.85)  0.690        0.797           0.795        0.606       read
-Dark output against VZ (mV)  -5.0         -4.9            -5.4         -5.1        read
-Column slot error (0.5 mV)   0.012        0.023           0.006        0.068       read
-Power (uW, row at tt only)   113.9        122.2           113.6        140.2       read
-===========================  ===========  ==============  ===========  ==========  ===============
+===========================  ===========  ==============  ===========  ===========  ===============
+Worst gate (at most 5 kOhm)  3.21         1.50            3.21         1.17         switch_ron
+CTIA margin (60 deg)         73.6         76.9            77.2         69.5         ota_loop
+CTIA margin in reset         38.6         41.1            40.2         36.9         ota_loop
+CTIA output point (V)        0.5001       0.5002          0.5001       0.5001       ota_loop
+AVDD rejection (40 dB)       43.3         42.4            41.8         44.8         psrr
+Readout margin (60 deg)      79.4         68.4            70.4         84.6         buffer_loop
+Full-scale step (0.58-0.85)  0.690        0.797           0.795        0.606        read
+Dark output against VZ (mV)  -5.0         -4.9            -5.4         -5.1         read
+Column slot error (0.5 mV)   0.012        0.023           0.006        0.068        read
+Power (uW, row at tt only)   113.9        122.2           113.6        140.2        read
+===========================  ===========  ==============  ===========  ===========  ===============
 
 The reset-state margin of the CTIA is printed, not judged: it is a loop of the reset phase, which ends 1.2 us after it starts. The thinnest margins are the supply rejection at slow transistors with low resistance and capacitance (1.8 dB) and the full-scale step at fast transistors with high capacitance (26 mV above 0.58 V; the MIM capacitance sets the gain). The worst gate, the CTIA margin, the readout margin (the lower of its two states), the CTIA's output point and the supply rejection are rows of signoff/crossings.toml, which CI signs off; the read bench stays outside CI there, as its four runs take about 15 minutes, and its figures are printed by ``make crossings``, which judges nothing.
 

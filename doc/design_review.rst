@@ -165,7 +165,7 @@ The first landing was read as netlists and waveforms and three questions were se
    * - Finding 22. With exposure equal to the frame, the photodiode's own dark current (25.9 pA at 70 C) fills the pixel several times over in a product frame of about 17 ms.
      - breaks the function at 70 C
      - The reset pointer makes the exposure a register (8 rows by default).
-     - Icarus frame test; read bench (dark_70c_mv)
+     - Icarus frame test; read bench (dark_70c_mv); sequencer bench (equal exposure of every row over several exposure settings)
    * - Finding 23. A global reset raises all 128 row lines at once, which pulls row_rail to about 1.3 V at tt, and a 1.2 us global reset left the pixels short of VREF at ss_cold.
      - breaks the first frame
      - The global reset lasts 160 clocks (3.2 us), and the benches load row_rail with all 128 row lines.
@@ -185,7 +185,7 @@ The first landing was read as netlists and waveforms and three questions were se
    * - Finding 27. With the CTIA out of reset through a whole product row of 128 columns, the bitline leakage of bright neighbours integrates to its rail.
      - breaks the next row at ff_hot
      - rst closes two clocks after the signal sample and stays closed through the column slot.
-     - Icarus frame test; read bench (history_mv)
+     - Icarus frame test; read bench (history_mv); sequencer bench (no col while the CTIA is out of reset, up to four columns)
 
 Changes to the plan found in simulation, second landing
 -------------------------------------------------------

@@ -7,7 +7,7 @@ import re
 import subprocess
 import sys
 
-from . import model_fit, results
+from . import model_fit, results, transfer
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 MODEL_SOURCES = ["rtl/readout_sequencer.sv", "model/hawser_channel_model.sv", "tb/model_read_tb.sv"]
@@ -16,9 +16,10 @@ MODEL_TOP = "model_read_tb"
 # the transistor read's rows: a dark row, then the 50% row that is compared
 MID_CHARGES_FC = [0.0, 0.5 * model_fit.FULL_SCALE_FC]
 
-# the full sweep: 0 to 130% of full scale in steps of 0.1%
-SWEEP_STEP_FC = 0.001 * model_fit.FULL_SCALE_FC
+# the full sweep: 0 to 130% of full scale in steps of 0.1%, and the codes of 5 and 95%
 SWEEP_CODES = 1301
+SWEEP_CODES_PER_FS = 1000
+INL_FROM, INL_TO = 50, 950
 
 READ = re.compile(r"^read (\d+) (\S+) (\S+)$")
 
@@ -92,6 +93,15 @@ def model_reads(text, count):
     return reads
 
 
+def sweep_linearity(outputs):
+    """INL over 5 to 95% and swing of the sweep's outputs, as the inl and swing benches define them."""
+    if len(outputs) != SWEEP_CODES:
+        raise results.MissingResult(f"the sweep gave {len(outputs)} of {SWEEP_CODES} reads")
+    levels = [code / SWEEP_CODES_PER_FS for code in range(SWEEP_CODES)]
+    return {"inl_pct_fs": transfer.inl_percent(levels[INL_FROM:INL_TO + 1], outputs[INL_FROM:INL_TO + 1]),
+            "swing_v": transfer.linear_swing(levels, outputs)}
+
+
 def measure():
     env = environment()
     folder = pathlib.Path(env["SIGNOFF_DIR"])
@@ -108,9 +118,10 @@ def measure():
     binary = build_model(folder)
     args = model_fit.plusargs(parameters, float(env["SIGNOFF_TEMP"]))
     model_mid = run_model(binary, folder, "model_mid", MID_CHARGES_FC, args + ["+rows=2"])[1][1]
-    sweep = run_model(binary, folder, "model_sweep", [code * SWEEP_STEP_FC for code in range(SWEEP_CODES)], args)
+    charges = [code * model_fit.FULL_SCALE_FC / SWEEP_CODES_PER_FS for code in range(SWEEP_CODES)]
+    sweep = run_model(binary, folder, "model_sweep", charges, args)
     (folder / "linearity.csv").write_text("charge_fc,vout_v\n" + "".join(f"{q:.4f},{v:.6f}\n" for q, v in sweep))
-    linearity = model_fit.linearity([q for q, _ in sweep], [v for _, v in sweep])
+    linearity = sweep_linearity([v for _, v in sweep])
 
     # the same read on transistors
     read = results.figures(simulate("model_read", folder, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]),
@@ -123,7 +134,7 @@ def measure():
         "transistor_dark_v": read["dark_out"],
         "model_inl_pct_fs": linearity["inl_pct_fs"],
         "model_swing_v": linearity["swing_v"],
-        "mid_error_pct_fs": 100 * abs(model_mid - read["mid_out"]) / model_fit.FULL_SCALE_V,
+        "mid_error_pct_fs": 100 * abs(model_mid - read["mid_out"]) / transfer.FULL_SCALE_V,
     })
     return figures
 

@@ -3,9 +3,9 @@
 import math
 
 from .results import MissingResult
+from .settle import fitted_line
 
 FULL_SCALE_FC = 70.0
-FULL_SCALE_V = 0.7
 
 # charges of the CTIA deck's three rows, and the readout deck's steps over the reset level
 # (three on the line and one at the top of the swing)
@@ -22,18 +22,6 @@ TAIL_FROM_V, TAIL_TO_V = 30e-3, 1e-3
 CTIA_FIGURES = [f"{name}_{row}" for name in ("reset", "vr", "vs") for row in range(3)] + ["edge_1", "sample_1"]
 READOUT_FIGURES = ([f"{name}_{step}" for name in ("vr", "vs", "out") for step in range(READOUT_STEPS)]
                    + ["col_on", "col_off", "bus_reset", "droop_v_per_us"])
-
-
-def line(points):
-    """Slope and intercept of the least-squares line through (x, y) points."""
-    count = len(points)
-    mean_x = sum(x for x, _ in points) / count
-    mean_y = sum(y for _, y in points) / count
-    spread = sum((x - mean_x) ** 2 for x, _ in points)
-    if spread == 0:
-        raise MissingResult("the points of a fit share one abscissa")
-    slope = sum((x - mean_x) * (y - mean_y) for x, y in points) / spread
-    return slope, mean_y - slope * mean_x
 
 
 def crossing(times, values, level, after, rising):
@@ -108,7 +96,7 @@ def fit(ctia, readout, ctia_wave, readout_wave):
     reset_v = sum(ctia[f"reset_{row}"] for row in range(3)) / 3
     release_v = sum(ctia[f"vr_{row}"] - ctia[f"reset_{row}"] for row in range(3)) / 3
     signal = [ctia[f"vs_{row}"] - ctia[f"vr_{row}"] for row in range(3)]
-    gain, dark = line(list(zip(CTIA_CHARGES_FC[:2], signal[:2])))
+    gain, dark = fitted_line(CTIA_CHARGES_FC[:2], signal[:2])
     if not 0.002 < gain < 0.05:
         raise MissingResult(f"a CTIA gain of {gain * 1e3:.2f} mV/fC is outside any working channel")
     on_line = dark + gain * CTIA_CHARGES_FC[2]
@@ -120,7 +108,7 @@ def fit(ctia, readout, ctia_wave, readout_wave):
     # readout: output against the stored difference from the three lower steps,
     # its top as for the CTIA, its settling and its bus-reset level
     points = [(readout[f"vs_{step}"] - readout[f"vr_{step}"], readout[f"out_{step}"]) for step in range(READOUT_STEPS)]
-    readout_gain, zero_v = line(points[:3])
+    readout_gain, zero_v = fitted_line(*zip(*points[:3]))
     if not 0.8 < readout_gain < 1.2:
         raise MissingResult(f"a readout gain of {readout_gain:.3f} is outside any working channel")
     worst = max(abs(out - (zero_v + readout_gain * step)) for step, out in points[:3])
@@ -163,35 +151,3 @@ def plusargs(parameters, temp_c=None):
     if temp_c is not None:
         args.append(f"+temp_c={temp_c:g}")
     return args
-
-
-def linearity(charges_fc, outputs_v):
-    """INL over 5 to 95% of full scale against the line through its ends, and the swing, of a model sweep.
-
-    The INL follows the transistor bench (share of 0.7 V); the swing is the
-    largest output within 1% of full scale of the line through the 0 and 50%
-    reads, taken in rising charge up to the first that leaves it, less the
-    dark output.
-    """
-    reads = dict(zip(charges_fc, outputs_v))
-
-    def read_at(charge):
-        nearest = min(reads, key=lambda code: abs(code - charge))
-        if abs(nearest - charge) > 1e-6:
-            raise MissingResult(f"the sweep has no read at {charge} fC")
-        return reads[nearest]
-
-    low_q, high_q = 0.05 * FULL_SCALE_FC, 0.95 * FULL_SCALE_FC
-    low, high = read_at(low_q), read_at(high_q)
-    slope = (high - low) / (high_q - low_q)
-    inl = max(abs(out - (low + slope * (charge - low_q)))
-              for charge, out in reads.items() if low_q <= charge <= high_q)
-
-    dark, half = read_at(0.0), read_at(0.5 * FULL_SCALE_FC)
-    slope = (half - dark) / (0.5 * FULL_SCALE_FC)
-    top = dark
-    for charge in sorted(reads):
-        if abs(reads[charge] - (dark + slope * charge)) > 0.01 * FULL_SCALE_V:
-            break
-        top = max(top, reads[charge])
-    return {"inl_pct_fs": 100 * inl / FULL_SCALE_V, "swing_v": top - dark}

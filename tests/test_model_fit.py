@@ -90,17 +90,20 @@ def test_gain_out_of_any_channel_fails():
         model_fit.fit(*blocks(gain=0.1))
 
 
-def test_linearity_of_a_line_with_a_bump():
-    charges = [index * 0.07 for index in range(1301)]
-    outputs = [0.35 + 0.01 * charge + (0.0014 if abs(charge - 35.0) < 1e-6 else 0.0) for charge in charges]
-    found = model_fit.linearity(charges, outputs)
+def test_sweep_linearity_of_a_line_with_a_bump():
+    outputs = [0.35 + 0.0007 * code + (0.0014 if code == 500 else 0.0) for code in range(1301)]
+    found = model_bench.sweep_linearity(outputs)
     assert found["inl_pct_fs"] == pytest.approx(0.2, rel=1e-3)
 
 
-def test_swing_stops_at_the_clip():
-    charges = [index * 0.07 for index in range(1301)]
-    outputs = [0.35 + min(0.01 * charge, 0.75) for charge in charges]
-    assert model_fit.linearity(charges, outputs)["swing_v"] == pytest.approx(0.75)
+def test_sweep_swing_stops_at_the_clip():
+    outputs = [0.35 + min(0.0007 * code, 0.75) for code in range(1301)]
+    assert model_bench.sweep_linearity(outputs)["swing_v"] == pytest.approx(0.75)
+
+
+def test_short_sweep_fails():
+    with pytest.raises(MissingResult):
+        model_bench.sweep_linearity([0.35] * 1300)
 
 
 def test_model_reads_in_order():

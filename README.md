@@ -15,7 +15,7 @@ With C_R = C_S the output is Vout = (Vs - Vr) + 2 VREF - V0, where Vs and Vr are
 
 ## Results
 
-Worst value over the corners (tt 1.8 V 27 C, ss_cold 1.7 V 0 C, ss_hot 1.7 V 70 C, ff_hot 1.9 V 70 C, with mismatch where the row asks) from the CI run of 2026-12-22 (`.ci/run` on a clean clone of commit 412d3d3, which runs `signoff run signoff/hawser_column.toml`). Every whole-channel bench simulates ctia_ota, ctia_feedback and cds_sh from their extracted layout (capacitance only); the bias mirror, row rail, phase drivers, column switch, readout amplifier and pixel column are schematics with junction areas and estimated wiring. signoff's table calls each row "met on the schematic" because the configuration is of kind models; the block rows below say where a block alone was judged. The model and sequencer-bench rows come from later runs, named in their rows.
+Worst value over the corners (tt 1.8 V 27 C, ss_cold 1.7 V 0 C, ss_hot 1.7 V 70 C, ff_hot 1.9 V 70 C, with mismatch where the row asks) from the CI run of 2026-12-22 (`.ci/run` on a clean clone of commit 412d3d3, which runs `signoff run signoff/hawser_column.toml`). Every whole-channel bench simulates ctia_ota, ctia_feedback and cds_sh from their extracted layout (capacitance only); the bias mirror, row rail, phase drivers, column switch, readout amplifier and pixel column are schematics with junction areas and estimated wiring. signoff's table calls each row "met on the schematic" because the configuration is of kind models; the block rows below say where a block alone was judged. The model, sequencer-bench and flow rows come from later CI runs, named in their rows.
 
 | Figure | Specification | Worst | Where | Status |
 |---|---|---|---|---|
@@ -32,8 +32,8 @@ Worst value over the corners (tt 1.8 V 27 C, ss_cold 1.7 V 0 C, ss_hot 1.7 V 70 
 | Readout amplifier phase margin, 2 pF and the bus, both states | at least 60 deg | 64.3 deg | ff_hot | met |
 | Sequencer outputs unknown after reset (Icarus) | 0 | 0 | | met |
 | Sequencer flow, sky130hd: violations, setup and hold slack (5% derate) | 0, at least 0, at least 0 ns | 0, 7.34 ns, 0.126 ns | slow corner | met (CI run of 2026-12-22 on commit 11639eb) |
-| Real-number model against a whole-channel read at 50% of full scale | at most 1% FS | 0.138% (0.024 to 0.138) | ff_hot | met (`signoff sim ... model`, all four corners, 2026-12-22) |
-| Sequencer self-checking bench around the model, failures | 0 | 0 (7 cases) | | met (`make sequencer_bench`, 2026-12-22) |
+| Real-number model against a whole-channel read at 50% of full scale (model against transistors, core extracted) | at most 1% FS | 0.138% (0.024 to 0.138) | ff_hot | met (CI run of 2026-12-22 on commit b9e85bf) |
+| Sequencer self-checking bench around the model, failures (Verilator) | 0 | 0 (7 cases) | | met (CI run on b9e85bf) |
 | Output error under 100 mV, 25 MHz ripple (stretch) | at most 1 mV | 15.5 mV | ss_cold | stretch, missed |
 | Settling within 1 us (stretch) | at most 1 us | 1.41 us | ss_hot | stretch, missed |
 
@@ -43,7 +43,7 @@ The benches also print figures for the datasheet (worst over the corners unless 
 
 Each drawn block passes DRC and LVS and one row of its own in its configuration (`signoff/ctia_ota.toml`, `ctia_feedback.toml`, `cds_sh.toml`): the OTA's open-loop DC gain (at least 70 dB, 70.9 dB at ss_hot), Cf with its wiring (98 to 102 fF at tt, 101.4 fF; over the corners a stretch row, 115.9 fF at ss_hot against the schematic's 115 fF) and the C_R to C_S ratio (0.998 to 1.002, 0.99994). The layout fault planted in `cds_sh.toml` (a C_S unit's top-plate vias drawn off its plate) is caught by LVS. At the crossings of the ranges that the corners leave out every block works and meets its rows (`make crossings`, table in the design notes); the block-level rows there are signed off in `signoff/crossings.toml`. The channel needs a wake-up time of 15 us after AVDD before rst_n is released.
 
-Four planted faults are [[fault]] entries that CI runs on copies: the CTIA tail bias decoupled to AVSS (caught by the supply rejection row), C_R's plate returned to VREF instead of V0 in the level above the blocks (caught by the model row: 21.5% at tt, because every block alone is unchanged), a reset pointer that wraps one row late (caught by the sequencer bench, 11 failures) and the C_S vias drawn off their plate (caught by LVS in `signoff/cds_sh.toml`).
+Four planted faults are [[fault]] entries that CI runs on copies: the CTIA tail bias decoupled to AVSS (caught by the supply rejection row), C_R's plate returned to VREF instead of V0 in the level above the blocks (caught by the model row: 21.5 to 21.7% over the four corners in the CI run on b9e85bf, because every block alone is unchanged), a reset pointer that wraps one row late (caught by the sequencer bench, 11 failures in the same run) and the C_S vias drawn off their plate (caught by LVS in `signoff/cds_sh.toml`).
 
 Every row that is not met stands in `signoff/pending` with its reason, together with the parts not finished: the hold droop over a whole product row has no bench in CI yet.
 
