@@ -18,7 +18,7 @@ vin col_in 0 0.9
 * bus reset state. The reset gate inside readout_amp joins bus_out and bus_in
 * behind the break, so it is held open here and the loop is closed through a
 * replica of it (same devices) on the load side of the break.
-xa_amp vref a_in a_amp 0 avdd vbn_ro vbp_ro avdd 0 readout_amp
+xa_amp vref a_in a_amp 0 avdd vbn_ro vbp_ro avdd avdd 0 readout_amp
 via a_lo a_amp dc 0 ac 0
 iia 0 a_lo dc 0 ac 0
 xa_rn a_in avdd a_lo 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -31,7 +31,7 @@ xa_sw a_cst a_csb a_cra a_crb a_in a_lo v0 0 avdd avdd 0 column_switch
 * column state: one column with its sample switches open and its readout
 * switches closed. The 10 MOhm pair only sets the DC level (bus_out near
 * 0.7 V). Its corner is a few kHz, far below the 1 MHz crossover.
-xb_amp vref b_in b_amp 0 avdd vbn_ro vbp_ro avdd 0 readout_amp
+xb_amp vref b_in b_amp 0 avdd vbn_ro vbp_ro avdd avdd 0 readout_amp
 vib b_lo b_amp dc 0 ac 0
 iib 0 b_lo dc 0 ac 0
 cb_load b_lo 0 2p

@@ -3,7 +3,7 @@
 * Each bus is 5.8 mm of met2, 0.6 um wide at 0.125 Ohm/sq (1.21 kOhm) with
 * 1.2 pF to ground, in four RC sections. The off switches of the other
 * columns hang at the middle of the run with their far plates on vref.
-.subckt bus_load bus_in bus_out v0 vref avdd avss
+.subckt bus_load bus_in bus_out v0 vref vwell avss
 
 * bus_out wire
 co0 bus_out avss 150f
@@ -29,7 +29,7 @@ ci4 i4 avss 150f
 
 * off column switches, same devices as column_switch
 xnt vref avss o2 avss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=127
-xpt vref avdd o2 avdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=127
+xpt vref vwell o2 vwell sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=127
 xnb vref avss i2 avss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=127
 xna vref avss i2 avss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=127
 xnv vref avss v0 avss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=127

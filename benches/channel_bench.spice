@@ -26,5 +26,5 @@ bibias avdd ibias i=2u*tanh(max(v(avdd)-v(ibias), 0)/0.1)
 
 xchannel avdd avss vref v0 ibias bl vrow rst rst_b shr shs shs_b shr_bot shs_bot
 + col col_b bus_rst bus_rst_b bus_in out column_channel
-xbus bus_in out v0 vref avdd avss bus_load
+xbus bus_in out v0 vref vrow avss bus_load
 cload out avss 2p

@@ -71,7 +71,7 @@ xbias_b ibias_b vbn_b vbnc_b vbp_b vbpc_b vbn_ro_b vbp_ro_b avdd avss bias_mirro
 vhold_b hold_b 0 0.9
 xsample_b hold_b vref_b avss avss avdd avss avss cr_a_b cr_b_b cs_t_b cs_b_b avdd avss cds_sh
 xswitch_b cs_t_b cs_b_b cr_a_b cr_b_b bus_in_b bus_out_b v0_b avdd avss avdd avss column_switch
-xamp_b vref_b bus_in_b bus_out_b avss avdd vbn_ro_b vbp_ro_b avdd avss readout_amp
+xamp_b vref_b bus_in_b bus_out_b avss avdd vbn_ro_b vbp_ro_b avdd avdd avss readout_amp
 xbus_b bus_in_b bus_out_b v0_b vref_b avdd avss bus_load
 cload_b bus_out_b avss 2p
 rfb_b bus_out_b bus_in_b 10meg noisy=0
@@ -92,7 +92,7 @@ xbias_a ibias_a vbn_a vbnc_a vbp_a vbpc_a vbn_ro_a vbp_ro_a avdd avss bias_mirro
 vhold_a hold_a 0 0.9
 xsample_a hold_a vref_a avss avss avdd avss avss cr_a_a cr_b_a cs_t_a cs_b_a avdd avss cds_sh
 xswitch_a cs_t_a cs_b_a cr_a_a cr_b_a bus_in_a bus_out_a v0_a avss avdd avdd avss column_switch
-xamp_a vref_a bus_in_a bus_out_a avdd avss vbn_ro_a vbp_ro_a avdd avss readout_amp
+xamp_a vref_a bus_in_a bus_out_a avdd avss vbn_ro_a vbp_ro_a avdd avdd avss readout_amp
 xbus_a bus_in_a bus_out_a v0_a vref_a avdd avss bus_load
 cload_a bus_out_a avss 2p
 
@@ -118,7 +118,7 @@ xota_c vref inn_c out_c vbn vbnc vbp vbpc avdd avss ctia_ota
 xfeedback_c inn_c out_c avss avdd avss ctia_feedback
 vbus_c bus_in_c 0 dc 0.5 ac 1
 vbus_out_c bus_out_c 0 dc 0.7
-xamp_c vref_b bus_in_c bus_out_c avss avdd vbn_ro_b vbp_ro_b avdd avss readout_amp
+xamp_c vref_b bus_in_c bus_out_c avss avdd vbn_ro_b vbp_ro_b avdd avdd avss readout_amp
 xbus_c bus_in_c bus_out_c v0_b vref_b avdd avss bus_load
 
 .control

@@ -42,10 +42,10 @@ xdrive avss shr_in shs_in shr_bot_in shs_bot_in col_in bus_rst_in
 
 * column, bus and amplifier; the amplifier's supply current is read in vamp_supply
 xsample ctia vref shr shs shs_b shr_bot shs_bot cr_a cr_b cs_t cs_b vrow avss cds_sh
-xswitch cs_t cs_b cr_a cr_b bus_in out v0 col col_b avdd avss column_switch
-xamp vref bus_in out bus_rst bus_rst_b vbn_ro vbp_ro avdd_amp avss readout_amp
+xswitch cs_t cs_b cr_a cr_b bus_in out v0 col col_b vrow avss column_switch
+xamp vref bus_in out bus_rst bus_rst_b vbn_ro vbp_ro avdd_amp vrow avss readout_amp
 vamp_supply avdd avdd_amp 0
-xbus bus_in out v0 vref avdd avss bus_load
+xbus bus_in out v0 vref vrow avss bus_load
 cload out avss 2p
 
 * estimated column wiring, as in column_channel

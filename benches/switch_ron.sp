@@ -22,9 +22,9 @@ vd_column sw_out x 1m
 * the 11 uA output source adds to the gate current, equally in both copies.
 ibias avdd ibias 2u
 xbias ibias vbn vbnc vbp vbpc vbn_ro vbp_ro avdd 0 bias_mirror
-xamp_on avdd x amp_on avdd 0 vbn_ro vbp_ro avdd 0 readout_amp
+xamp_on avdd x amp_on avdd 0 vbn_ro vbp_ro avdd avdd 0 readout_amp
 vd_bus_reset amp_on x 1m
-xamp_off avdd x amp_off 0 avdd vbn_ro vbp_ro avdd 0 readout_amp
+xamp_off avdd x amp_off 0 avdd vbn_ro vbp_ro avdd avdd 0 readout_amp
 vd_bus_open amp_off x 1m
 
 .control

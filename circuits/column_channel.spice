@@ -13,10 +13,10 @@ xfeedback bl ctia_out rst rst_b avss ctia_feedback
 * sample-and-hold and column switch
 * C_S's PMOS n-well on vrow, so no signal junction sits on AVDD
 xsample ctia_out vref shr shs shs_b shr_bot shs_bot cr_a cr_b cs_t cs_b vrow avss cds_sh
-xswitch cs_t cs_b cr_a cr_b bus_in out v0 col col_b avdd avss column_switch
+xswitch cs_t cs_b cr_a cr_b bus_in out v0 col col_b vrow avss column_switch
 
 * shared readout amplifier
-xamp vref bus_in out bus_rst bus_rst_b vbn_ro vbp_ro avdd avss readout_amp
+xamp vref bus_in out bus_rst bus_rst_b vbn_ro vbp_ro avdd vrow avss readout_amp
 
 * Estimated wiring between the drawn blocks, which no layout here draws yet:
 * about 120 um of met2 from the amplifier's output past Cf to C_S and C_R,

@@ -82,7 +82,7 @@ xcol2p col col_x avdd avdd sky130_fd_pr__pfet_01v8 w=1 l=0.18
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcol3n col_b col_in avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcol3p col_b col_in avdd avdd sky130_fd_pr__pfet_01v8 w=1 l=0.18
+xcol3p col_b col_in vrow vrow sky130_fd_pr__pfet_01v8 w=1 l=0.18
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * bus_rst and bus_rst_b, bus reset gates of a few tens of fF each, hence the wider
@@ -97,7 +97,7 @@ xbusrst2p bus_rst bus_rst_x avdd avdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.18
 + ad=0.696 as=0.696 pd=5.38 ps=5.38
 xbusrst3n bus_rst_b bus_rst_in avss avss sky130_fd_pr__nfet_01v8 w=1 l=0.15
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbusrst3p bus_rst_b bus_rst_in avdd avdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.18
+xbusrst3p bus_rst_b bus_rst_in vrow vrow sky130_fd_pr__pfet_01v8 w=2.4 l=0.18
 + ad=0.696 as=0.696 pd=5.38 ps=5.38
 
 .ends phase_driver

@@ -1,6 +1,6 @@
 * readout_amp: shared two-stage Miller amplifier and bus reset switch
 
-.subckt readout_amp inp bus_in bus_out bus_rst bus_rst_b vbn_ro vbp_ro avdd avss
+.subckt readout_amp inp bus_in bus_out bus_rst bus_rst_b vbn_ro vbp_ro avdd vwell avss
 
 * vbn_ro is not used; the amplifier runs from vbp_ro alone.
 
@@ -22,30 +22,32 @@ xtail6 tail vbp_filt avdd avdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 p
 xtail7 tail vbp_filt avdd avdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xtail8 tail vbp_filt avdd avdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* Input pair, LVT for tail headroom at 0.5 V in, bodies on avdd.
+* Input pair, LVT for tail headroom at 0.5 V in. The n-well sits on the
+* tail: on avdd, its 2.6 pF of gate-to-body capacitance coupled supply
+* ripple straight into the virtual-ground bus, where no loop gain removes it.
 * 2000 um2 a side holds the pair's offset near 0.34 mV sigma. Offset
 * storage was ruled out on noise: the sample it leaves reaches the output
 * at 1/beta, more than the column-state noise itself.
-xia1 mirror bus_in tail avdd sky130_fd_pr__pfet_01v8_lvt w=67 l=3 ad=19.43 as=19.43 pd=134.58 ps=134.58
-xia2 mirror bus_in tail avdd sky130_fd_pr__pfet_01v8_lvt w=67 l=3 ad=19.43 as=19.43 pd=134.58 ps=134.58
-xia3 mirror bus_in tail avdd sky130_fd_pr__pfet_01v8_lvt w=67 l=3 ad=19.43 as=19.43 pd=134.58 ps=134.58
-xia4 mirror bus_in tail avdd sky130_fd_pr__pfet_01v8_lvt w=67 l=3 ad=19.43 as=19.43 pd=134.58 ps=134.58
-xia5 mirror bus_in tail avdd sky130_fd_pr__pfet_01v8_lvt w=67 l=3 ad=19.43 as=19.43 pd=134.58 ps=134.58
-xia6 mirror bus_in tail avdd sky130_fd_pr__pfet_01v8_lvt w=67 l=3 ad=19.43 as=19.43 pd=134.58 ps=134.58
-xia7 mirror bus_in tail avdd sky130_fd_pr__pfet_01v8_lvt w=67 l=3 ad=19.43 as=19.43 pd=134.58 ps=134.58
-xia8 mirror bus_in tail avdd sky130_fd_pr__pfet_01v8_lvt w=67 l=3 ad=19.43 as=19.43 pd=134.58 ps=134.58
-xia9 mirror bus_in tail avdd sky130_fd_pr__pfet_01v8_lvt w=67 l=3 ad=19.43 as=19.43 pd=134.58 ps=134.58
-xia10 mirror bus_in tail avdd sky130_fd_pr__pfet_01v8_lvt w=67 l=3 ad=19.43 as=19.43 pd=134.58 ps=134.58
-xib1 stage1 inp tail avdd sky130_fd_pr__pfet_01v8_lvt w=67 l=3 ad=19.43 as=19.43 pd=134.58 ps=134.58
-xib2 stage1 inp tail avdd sky130_fd_pr__pfet_01v8_lvt w=67 l=3 ad=19.43 as=19.43 pd=134.58 ps=134.58
-xib3 stage1 inp tail avdd sky130_fd_pr__pfet_01v8_lvt w=67 l=3 ad=19.43 as=19.43 pd=134.58 ps=134.58
-xib4 stage1 inp tail avdd sky130_fd_pr__pfet_01v8_lvt w=67 l=3 ad=19.43 as=19.43 pd=134.58 ps=134.58
-xib5 stage1 inp tail avdd sky130_fd_pr__pfet_01v8_lvt w=67 l=3 ad=19.43 as=19.43 pd=134.58 ps=134.58
-xib6 stage1 inp tail avdd sky130_fd_pr__pfet_01v8_lvt w=67 l=3 ad=19.43 as=19.43 pd=134.58 ps=134.58
-xib7 stage1 inp tail avdd sky130_fd_pr__pfet_01v8_lvt w=67 l=3 ad=19.43 as=19.43 pd=134.58 ps=134.58
-xib8 stage1 inp tail avdd sky130_fd_pr__pfet_01v8_lvt w=67 l=3 ad=19.43 as=19.43 pd=134.58 ps=134.58
-xib9 stage1 inp tail avdd sky130_fd_pr__pfet_01v8_lvt w=67 l=3 ad=19.43 as=19.43 pd=134.58 ps=134.58
-xib10 stage1 inp tail avdd sky130_fd_pr__pfet_01v8_lvt w=67 l=3 ad=19.43 as=19.43 pd=134.58 ps=134.58
+xia1 mirror bus_in tail tail sky130_fd_pr__pfet_01v8_lvt w=67 l=3 ad=19.43 as=19.43 pd=134.58 ps=134.58
+xia2 mirror bus_in tail tail sky130_fd_pr__pfet_01v8_lvt w=67 l=3 ad=19.43 as=19.43 pd=134.58 ps=134.58
+xia3 mirror bus_in tail tail sky130_fd_pr__pfet_01v8_lvt w=67 l=3 ad=19.43 as=19.43 pd=134.58 ps=134.58
+xia4 mirror bus_in tail tail sky130_fd_pr__pfet_01v8_lvt w=67 l=3 ad=19.43 as=19.43 pd=134.58 ps=134.58
+xia5 mirror bus_in tail tail sky130_fd_pr__pfet_01v8_lvt w=67 l=3 ad=19.43 as=19.43 pd=134.58 ps=134.58
+xia6 mirror bus_in tail tail sky130_fd_pr__pfet_01v8_lvt w=67 l=3 ad=19.43 as=19.43 pd=134.58 ps=134.58
+xia7 mirror bus_in tail tail sky130_fd_pr__pfet_01v8_lvt w=67 l=3 ad=19.43 as=19.43 pd=134.58 ps=134.58
+xia8 mirror bus_in tail tail sky130_fd_pr__pfet_01v8_lvt w=67 l=3 ad=19.43 as=19.43 pd=134.58 ps=134.58
+xia9 mirror bus_in tail tail sky130_fd_pr__pfet_01v8_lvt w=67 l=3 ad=19.43 as=19.43 pd=134.58 ps=134.58
+xia10 mirror bus_in tail tail sky130_fd_pr__pfet_01v8_lvt w=67 l=3 ad=19.43 as=19.43 pd=134.58 ps=134.58
+xib1 stage1 inp tail tail sky130_fd_pr__pfet_01v8_lvt w=67 l=3 ad=19.43 as=19.43 pd=134.58 ps=134.58
+xib2 stage1 inp tail tail sky130_fd_pr__pfet_01v8_lvt w=67 l=3 ad=19.43 as=19.43 pd=134.58 ps=134.58
+xib3 stage1 inp tail tail sky130_fd_pr__pfet_01v8_lvt w=67 l=3 ad=19.43 as=19.43 pd=134.58 ps=134.58
+xib4 stage1 inp tail tail sky130_fd_pr__pfet_01v8_lvt w=67 l=3 ad=19.43 as=19.43 pd=134.58 ps=134.58
+xib5 stage1 inp tail tail sky130_fd_pr__pfet_01v8_lvt w=67 l=3 ad=19.43 as=19.43 pd=134.58 ps=134.58
+xib6 stage1 inp tail tail sky130_fd_pr__pfet_01v8_lvt w=67 l=3 ad=19.43 as=19.43 pd=134.58 ps=134.58
+xib7 stage1 inp tail tail sky130_fd_pr__pfet_01v8_lvt w=67 l=3 ad=19.43 as=19.43 pd=134.58 ps=134.58
+xib8 stage1 inp tail tail sky130_fd_pr__pfet_01v8_lvt w=67 l=3 ad=19.43 as=19.43 pd=134.58 ps=134.58
+xib9 stage1 inp tail tail sky130_fd_pr__pfet_01v8_lvt w=67 l=3 ad=19.43 as=19.43 pd=134.58 ps=134.58
+xib10 stage1 inp tail tail sky130_fd_pr__pfet_01v8_lvt w=67 l=3 ad=19.43 as=19.43 pd=134.58 ps=134.58
 
 * Mirror load at W/L = 1, so the mirror node sits within 0.1 V of the
 * driver's gate. At 5/20 it sat 0.26 V above it, which left a systematic
@@ -79,8 +81,8 @@ xcc4 comp bus_out sky130_fd_pr__cap_mim_m3_1 w=20.61 l=20.61
 xcc5 comp bus_out sky130_fd_pr__cap_mim_m3_1 w=20.61 l=20.61
 xcc6 comp bus_out sky130_fd_pr__cap_mim_m3_1 w=20.61 l=20.61
 
-* bus reset gate
+* bus reset gate, PMOS well on the filtered row rail like its gate drive
 xrn bus_in bus_rst bus_out avss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrp bus_in bus_rst_b bus_out avdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xrp bus_in bus_rst_b bus_out vwell sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 .ends readout_amp
