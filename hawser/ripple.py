@@ -1,23 +1,36 @@
-"""Output error under supply ripple, against the clean read."""
+"""Output error under supply ripple, against the clean reads."""
 
 from . import results
 
 NAMES = ("dark", "full")
+PHASES = 8
 
 
-def ripple_error_mv(clean, rippled):
-    """Largest change of the dark and full-scale outputs, in mV."""
-    missing = [name for name in NAMES if name not in clean or name not in rippled]
-    if missing:
-        raise results.MissingResult(f"no {', '.join(missing)} read in both runs")
-    return max(abs(rippled[name] - clean[name]) for name in NAMES) * 1e3
+def worst_change_mv(clean, disturbed):
+    """Largest change of a disturbed read from the clean read of its kind, in mV.
+
+    clean maps a kind of read to its clean output, disturbed maps it to the
+    outputs read under the disturbance."""
+    if not disturbed:
+        raise results.MissingResult("no disturbed read")
+    changes = []
+    for name, outputs in disturbed.items():
+        if name not in clean:
+            raise results.MissingResult(f"no clean {name} read")
+        if not outputs:
+            raise results.MissingResult(f"no disturbed {name} read")
+        changes += [abs(output - clean[name]) for output in outputs]
+    return max(changes) * 1e3
 
 
 def measure(folder):
-    found = results.log_figures(folder, [f"{run}_{name}" for run in ("clean", "ripple") for name in NAMES])
+    found = results.log_figures(folder, [f"clean_{name}" for name in NAMES]
+                                + [f"ripple_{name}_{phase}" for name in NAMES for phase in range(PHASES)])
     clean = {name: found[f"clean_{name}"] for name in NAMES}
-    rippled = {name: found[f"ripple_{name}"] for name in NAMES}
-    return {"error_mv": ripple_error_mv(clean, rippled)}
+    rippled = {name: [found[f"ripple_{name}_{phase}"] for phase in range(PHASES)] for name in NAMES}
+    return {"error_mv": worst_change_mv(clean, rippled),
+            "dark_error_mv": worst_change_mv(clean, {"dark": rippled["dark"]}),
+            "full_error_mv": worst_change_mv(clean, {"full": rippled["full"]})}
 
 
 if __name__ == "__main__":
