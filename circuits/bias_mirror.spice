@@ -20,7 +20,10 @@ xcvbn vbn avss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xta vbp_diode ibias sa avss sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=7.58 ps=7.58
 xrta sa avss avss sky130_fd_pr__res_high_po w=0.35 l=124.4
 xdvbp vbp_diode vbp_diode avdd avdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrvbp vbp_diode vbp avss sky130_fd_pr__res_high_po w=0.35 l=500
+* The filter resistor lies on an n-well on AVDD. Over the substrate, the half
+* of its body capacitance on vbp kept vbp 0.24% short of AVDD ripple at 1 MHz,
+* and the tail turned that into ripple current (2.6 dB of rejection at ff_hot).
+xrvbp vbp_diode vbp avdd sky130_fd_pr__res_high_po w=0.35 l=500
 xcvbp vbp avdd sky130_fd_pr__cap_mim_m3_1 w=44.6 l=44.6
 
 * readout NMOS reference, 1 uA; it also feeds the two NMOS outputs below

@@ -47,6 +47,15 @@ xload2 p2 x avdd avdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=2 ad=2.32 as=4.64 
 xcasp1 x vbpc p1 avdd sky130_fd_pr__pfet_01v8 w=30 l=0.5 nf=2 ad=4.35 as=8.7 pd=30.58 ps=61.16
 xcasp2 core vbpc p2 avdd sky130_fd_pr__pfet_01v8 w=30 l=0.5 nf=2 ad=4.35 as=8.7 pd=30.58 ps=61.16
 
+* supply ripple cancellation at xcasp2's source, 33 fF
+* AVDD ripple puts current into core through xcasp2's drain junction and
+* overlap, and takes it from x through the fringe and junctions there, which
+* the mirror hands on to core. p2 follows AVDD, so this capacitor draws about
+* as much ripple current out of p2, and xcasp2 passes that much less to core.
+* The size puts the null between ff_hot and ss (MIM low and high) with the
+* core extracted.
+xcp2 p2 avss sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+
 * second pole, 1.5 pF on core and 57 kOhm from core to out
 * The pole puts the transfer loop near critical damping (phase margin near
 * 75 deg), which settles in about two thirds of the time a single pole with

@@ -242,3 +242,26 @@ The model's swing against the swing bench
 -----------------------------------------
 
 At ss the CTIA block reads 130% of full scale within 0.6 mV of the line through its 25% and 75% reads, and the readout deck's fourth step (1.05 V over the reset level, 1.40 V out) lies on its line at every corner run so far, so the model reads a swing of 0.78 V at ss, while the swing bench finds 0.702 V at ss_hot. The swing bench reads its nine rows in one frame over about 58 us, and at 70 C the photodiode's dark current (0.26 mV/us on Cf) puts roughly 12 mV more on its last rows than on its first two, beyond the 7 mV band of the swing figure. The model carries no dark current, so its swing is that of the circuit alone. This is an estimate from the dark current, not a separate run. Each clip sits at the highest level its deck read on the line unless that read falls more than 1 mV under it, so the model is exact up to 130% of full scale and says nothing beyond it.
+
+CTIA supply rejection after CDS
+-------------------------------
+
+Once the psrr bench judged the output after CDS, the rejection at 1 MHz came out at 36.3 dB at ff_hot (42.1 dB to the reset sample, 42.5 dB to the signal sample). The two samples are taken 1.58 us apart, so at 1 MHz their ripple adds almost in phase, about 1.94 times either one. With AVDD split over separate sources in a copy of the bench, about 90% of each sample's ripple came from the CTIA and its bias, and two causes were found there.
+
+The tail reference's 500 kOhm filter resistor lay over the substrate. The kit puts half of a poly resistor's body capacitance at each end, so vbp carried about 20 fF to AVSS against its 4 pF to AVDD and followed AVDD 0.24% short at 1 MHz, which the tail's gm turned into ripple current. The resistor now lies on an n-well on AVDD (its body terminal on avdd). That alone gave 38.9 dB at ff_hot. Decoupling harder was tried next: twice the vbp capacitor gave 39.5 dB and four times the vbpc capacitor 39.7 dB, and even ideal vbp and vbpc lines gave only 40.2 and 40.1 dB, so the bias alone can't reach the 43 dB we wanted.
+
+The rest comes from the output branch. AVDD puts current into core through xcasp2's drain junction and overlap, and draws current from x, which follows AVDD, through xcasn1's drain junction and the fringe to vbnc. The mirror hands the current at x on to core as well, and at the loop's crossover near 1 MHz the loop leaves it almost unrejected. In the extracted netlist, dropping the fringe at x alone gained 2.0 dB and the fringe at core 1.1 dB. Rather than redraw the cascodes, we cancel this current at xcasp2's source. p2 follows AVDD (0.98 of it at 1 MHz), so a capacitor from p2 to AVSS draws ripple current out of p2, and xcasp2 delivers that much less to core. The capacitor is a 3.9 um square MIM (33 fF) to the right of the PMOS ring, with its AVSS plate on the p-tap ring above.
+
+How well the MIM capacitor tracks the junctions and fringe sets the null. The MIM is low at ff_hot and high at ss, so the best size differs between them: 3.7 um gave 47.9 to 52.8 dB over the corners, 3.9 um 48.5 to 51.2 dB and 4.2 um 47.0 to 48.8 dB. With the transfer copy held with its output 0.4 or 0.7 V above VREF (core near 1.2 V, where xcasp2's junction is larger), the figure stays between 48.6 and 52.1 dB. Figures from the psrr bench with the core extracted, the output levels from a copy of it:
+
+=========  ================  ===============  ===============  ================  ================
+Corner     After CDS (dB)    Reset sample     Signal sample    Whole read (dB)   After CDS before
+                             (dB)             (dB)                               (dB)
+=========  ================  ===============  ===============  ================  ================
+tt         51.2              55.0             60.0             46.3              37.3
+ss_cold    50.8              54.8             58.5             46.8              38.2
+ss_hot     50.2              54.3             57.8             46.2              38.2
+ff_hot     48.5              52.8             56.6             43.7              36.3
+=========  ================  ===============  ===============  ================  ================
+
+The pole that the capacitor adds at p2 lies far above the loop's crossover, so the phase margin (70.0 deg at ss_cold), settling (1.41 us at ss_hot), power (121.0 uW at tt), swing (0.702 V at ss_hot) and DC gain (70.9 dB at ss_hot) are unchanged, and the read noise at ss and 70 C is 259.4 e- against 260.9 e- before. At 100 kHz the rejection after CDS is lower than at 1 MHz (41.0 dB at ff_hot, 44.0 dB at tt). The bench prints that figure and does not judge it.

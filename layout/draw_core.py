@@ -16,6 +16,7 @@ SIZES = {
     "xcasn":   dict(w=30, l=3, nf=2),        # xcasn1 and xcasn2
     "xload":   dict(w=16, l=2, nf=2),        # xload1 and xload2
     "xcasp":   dict(w=30, l=0.5, nf=2),      # xcasp1 and xcasp2
+    "xcp2":    dict(w=3.9, l=3.9),
     "xcore":   dict(w=19.08, l=38.8),
     "xrcore":  dict(w=0.35, l=56),
     # ctia_feedback
@@ -341,10 +342,10 @@ def to_edge(d, x, y, edge, net=None):
 # ctia_ota
 
 def draw_ctia_ota(layout):
-    """From the bottom: the PMOS in an n-tap ring on avdd (tail, tail cascode, loads, PMOS cascodes),
-    a p-tap ring (NMOS cascodes, the core capacitor, sinks and their resistors, with the core to out
-    resistor up its right side), and the input pair on top in its own n-well on the tail, where inn
-    leaves at the top edge.
+    """From the bottom: the PMOS in an n-tap ring on avdd (tail, tail cascode, loads, PMOS cascodes)
+    with p2's capacitor to its right, a p-tap ring (NMOS cascodes, the core capacitor, sinks and
+    their resistors, with the core to out resistor up its right side), and the input pair on top in
+    its own n-well on the tail, where inn leaves at the top edge.
 
     Every device is centred on x = 0, and the nets run vertically on met2 tracks at fixed x across
     the diffusions, with a via wherever a track crosses a strip of its own net.
@@ -510,6 +511,23 @@ def draw_ctia_ota(layout):
     d.box("met3", left + 0.205 - 0.25, y_avdd - 0.25, pmos_right - 0.205 + 0.25, y_avdd + 0.25)
     for x in (left + 0.205, pmos_right - 0.205):
         stack(d, x, y_avdd, 3)
+
+    # p2's capacitor right of the PMOS ring, under the p-tap ring's lower side
+    # p2 leaves its track on met3 along the upper p2 strip and climbs to met4 1.34 um short of
+    # the capm. The avss plate reaches up to the ring.
+    cp2 = SIZES["xcp2"]
+    y_p2 = cp[-1].strips[-1][1]
+    cp2_x = nmos_right - 0.2 - cp2["w"]
+    cp2_y = y_p2 + 0.44 - cp2["l"]
+    x_p2 = cp2_x - 1.34 - 0.25 - 0.05
+    via2(d, 3 * TRACK, y_p2)
+    d.box("met3", 3 * TRACK, y_p2 - 0.25, x_p2, y_p2 + 0.25)
+    via3(d, x_p2, y_p2)
+    cp2_island = mim(d, cp2_x, cp2_y, cp2["w"], cp2["l"], (cp2_x + 0.44, y_p2))
+    d.box("met4", x_p2, y_p2 - 0.25, cp2_island[0], y_p2 + 0.25)
+    x_plate = cp2_x + cp2["w"] / 2
+    d.box("met3", x_plate - 0.25, cp2_y + cp2["l"], x_plate + 0.25, nmos_bottom + RING / 2 + 0.25)
+    stack(d, x_plate, nmos_bottom + RING / 2, 3)
 
     # bias gates to the left edge, out to the right
     x = gate_track(d, sk, "L")
