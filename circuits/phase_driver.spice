@@ -8,7 +8,9 @@
 * The gates that touch the signal while the CTIA integrates (rst_b, shs,
 * shs_b, shs_bot) take their high level from vrow, the row drivers' filtered
 * rail, because from AVDD they coupled 3 mV/V of its ripple at 1 MHz into
-* the stored signal. Their first stages stay on AVDD.
+* the stored signal. col_b and bus_rst_b sit on vrow too, because the PMOS
+* switches they drive hang on the readout bus, a virtual ground. The first
+* stages stay on AVDD.
 
 .subckt phase_driver rst_in shr_in shs_in shr_bot_in shs_bot_in col_in bus_rst_in
 + rst rst_b shr shs shs_b shr_bot shs_bot col col_b bus_rst bus_rst_b avdd vrow avss

@@ -265,3 +265,26 @@ ff_hot     48.5              52.8             56.6             43.7             
 =========  ================  ===============  ===============  ================  ================
 
 The pole that the capacitor adds at p2 lies far above the loop's crossover, so the phase margin (70.0 deg at ss_cold), settling (1.41 us at ss_hot), power (121.0 uW at tt), swing (0.702 V at ss_hot) and DC gain (70.9 dB at ss_hot) are unchanged, and the read noise at ss and 70 C is 259.4 e- against 260.9 e- before. At 100 kHz the rejection after CDS is lower than at 1 MHz (41.0 dB at ff_hot, 44.0 dB at tt). The bench prints that figure and does not judge it.
+
+Readout amplifier's input well on AVDD
+--------------------------------------
+
+A 100 mV AVDD droop with a 1 ns edge, 1.17 us before the end of the column slot, moved the full-scale output by +70 mV at tt, and the error stayed until the bus reset. The readout amplifier's LVT input pair (2000 um2 a side) had its n-well on AVDD. Its gate-to-body capacitance, about 2.6 pF, put the droop's charge straight into bus_in, which is a virtual ground in the column state, so no loop gain takes it out again. The column copy of the psrr bench gave 8.7 dB at 1 MHz at ss_cold. The pair's n-well now sits on its tail, as the CTIA's does, and the same copy gives 55.5 dB at ss_cold and 51.0 dB at ff_hot.
+
+The well on the tail also removes the pair's body effect, so the tail sits lower. At ss_cold, 1.7 V, the tail node is at 1.02 V and the tail units keep 0.68 V across them, about twice their saturation voltage (operating point of a copy of the buffer_loop bench). The block benches, schematic readout amplifier with the core extracted: phase margin 65.1 deg at ff_hot in the bus-reset state (64.3 before), the 0.75 V step 0.28 mV from final 2.5 us after col at ss_cold (0.39 mV before), input offset sigma 0.41 mV over the 30 samples at tt (0.40 mV before), and the read noise at ss and 70 C 259.4 e-, with the readout part at 88.4 e- and the bus-reset part at 57.3 e- (87.6 and 65.1 e- before).
+
+The well on the tail moves the pair's systematic input offset to -1.8 mV at ff_hot (-0.8 mV at tt; readout_offset bench without mismatch), and the flip doubles it onto every read: the dark output against VZ reads -4.2 to -7.7 mV over the corners in the read bench, worst at ff_hot (-4.0 to -5.9 mV before), and the model's readout zero there moves from 346.1 to 344.1 mV. It is the same in every column, and the first dark read after power-up stays inside the start-up row's 10 mV (-7.9 mV at ff_hot).
+
+The 127 off column switches on each bus had their PMOS gate (col_b) and n-well on AVDD too, and so had the bus reset's PMOS. Their junctions and overlap carried about a fifth of the 25 MHz coupling into the bus. col_b and bus_rst_b now come from phase-driver stages on vrow, and the wells of those PMOS devices sit on vrow (column_switch and readout_amp have a vwell port). An off switch stays off while vrow sags at a global reset, because the bus is then held in reset.
+
+Ripple read at one phase
+------------------------
+
+The ripple bench's square had its edges on the clock's, so every sample and the column's end fell at the same spot of the ripple, 1.5 ns after an edge. Its pulse source also sat at its first value, half the ripple under the supply, until the ripple started, so the clean reads ran 50 mV low. The square is now two pulse sources, one for each half, which are zero until they start. The bench reads two-row frames (a dark and a full-scale row) with the ripple's period set to a frame over 325.125, so each of the eight frames under the ripple meets it 5 ns later in its cycle than the one before, and one transient reads eight phases of the ripple against the clock. Each row is exposed for one frame, so the photodiode's dark current is the same in the clean and the rippled reads.
+
+Supply droop in every phase of the read
+---------------------------------------
+
+The supply_step bench reads the same two-row frames and drops AVDD by 100 mV (1 ns edge) during four full-scale reads: in the reset phase, during transfer, 70 ns before the signal sample and in the middle of the column slot. The supply comes back 40 ns before the next read, and the dark read that follows each droop is printed as recovery_mv.
+
+Before the CTIA's supply cancellation went in, a transfer droop moved the output by 1.0 mV at ff_hot. A copy of the transfer state with AVDD on separate sources for the CTIA with its bias and for the row rail, stepped one at a time, showed most of it was charge left on the summing node. After the step the CTIA's tail and fold nodes settle a fraction of a millivolt lower (the tail reference and the vbnc branch follow AVDD only to within a few tenths of a percent at DC), and the input device's gate-to-source and gate-to-drain capacitance hands that charge to Cf, which keeps it: 0.87 mV 0.9 us after the step at ff_hot for the CTIA and its bias, growing with vbp's 2 us filter. The row rail adds 0.21 mV, because vrow follows the droop with its 1.6 us time constant while the selected access gate and the reset switch's gate sit on it. With the supply cancellation and the tail filter resistor on an n-well the worst droop error is 0.73 mV (reset phase, tt), and the readout phase's is 0.39 mV (ff_hot).

@@ -224,3 +224,33 @@ These cases failed the plan as revised above when the repairs, the noise and off
      - breaks psrr
      - rst_b, shs, shs_b and shs_bot take their high level from vrow (phase_driver has a vrow port), and C_S's PMOS n-well sits on vrow (cds_sh port vwell).
      - psrr bench on the extracted core
+
+Review of the third landing
+---------------------------
+
+The third landing (model, sequencer flow, datasheet, drawn core) was read as circuits and benches, and copies of the read bench were run at tt with AVDD stepped at several instants of the read. The channel rejected the supply only while the CTIA transferred. The fixes below change two block ports (column_switch and readout_amp take a well rail), the phase drivers' supplies and three benches, so they were worked through against the rest of the channel before they went in.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 30 18
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Finding 28. A 100 mV AVDD droop 1.17 us before the end of the column slot moved the full-scale output by +70 mV, and the error stayed until the bus reset. The readout amplifier's input pair had its n-well on AVDD, and its gate-to-body capacitance put the charge into the virtual-ground bus (8.7 dB at 1 MHz in the column state at ss_cold). The off column switches on AVDD added to it.
+     - breaks the function under the product's supply
+     - The pair's n-well on its tail. The column switches' and the bus reset's PMOS wells, col_b and bus_rst_b on vrow.
+     - supply_step bench (a row of the project's own, 1 mV, every corner); psrr bench (psrr_col_db, psrr_read_db)
+   * - Finding 29. The psrr bench judged AVDD to the signal sample alone. The output takes the difference of two samples 1.58 us apart, whose ripple at 1 MHz adds almost in phase: 37.3 dB at tt and 36.3 dB at ff_hot against 40 dB.
+     - breaks psrr as specified
+     - psrr_db is judged at the output after CDS from the reset-sample and transfer states. The tail filter resistor lies on an n-well on AVDD, and a 33 fF MIM from p2 to AVSS cancels the ripple current that AVDD puts into the CTIA's output node.
+     - psrr row at every corner, with the core extracted; psrr_crossings
+   * - Finding 30. The ripple bench read the output 1.5 ns after a ripple edge, because the ripple's edges lined up with the clock's, and before the ripple the supply sat 50 mV under the corner's.
+     - bench reads one phase of a periodic error
+     - The square is two pulse sources, one for each half, so the supply holds the corner's value until it starts. Its period is a two-row frame over 325.125, so eight frames under it read eight phases 5 ns apart in one transient.
+     - ripple stretch row
+   * - Finding 40. A steady 1 MHz tone also reaches the output during the column slot, at another phase for every column, so the CDS output and the column state add.
+     - breaks the product's rejection
+     - The psrr bench adds the column state's rejection in magnitude to the CDS output's.
+     - psrr_read row (a row of the project's own, 40 dB, every corner); psrr_read_crossings
