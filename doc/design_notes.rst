@@ -252,7 +252,7 @@ The tail reference's 500 kOhm filter resistor lay over the substrate. The kit pu
 
 The rest comes from the output branch. AVDD puts current into core through xcasp2's drain junction and overlap, and draws current from x, which follows AVDD, through xcasn1's drain junction and the fringe to vbnc. The mirror hands the current at x on to core as well, and at the loop's crossover near 1 MHz the loop leaves it almost unrejected. In the extracted netlist, dropping the fringe at x alone gained 2.0 dB and the fringe at core 1.1 dB. Rather than redraw the cascodes, we cancel this current at xcasp2's source. p2 follows AVDD (0.98 of it at 1 MHz), so a capacitor from p2 to AVSS draws ripple current out of p2, and xcasp2 delivers that much less to core. The capacitor is a 3.9 um square MIM (33 fF) to the right of the PMOS ring, with its AVSS plate on the p-tap ring above.
 
-How well the MIM capacitor tracks the junctions and fringe sets the null. The MIM is low at ff_hot and high at ss, so the best size differs between them: 3.7 um gave 47.9 to 52.8 dB over the corners, 3.9 um 48.5 to 51.2 dB and 4.2 um 47.0 to 48.8 dB. With the transfer copy held with its output 0.4 or 0.7 V above VREF (core near 1.2 V, where xcasp2's junction is larger), the figure stays between 48.6 and 52.1 dB. Figures from the psrr bench with the core extracted, the output levels from a copy of it:
+How well the MIM capacitor tracks the junctions and fringe sets the null. The MIM is low at ff_hot and high at ss, so the best size differs between them: 3.7 um gave 47.9 to 52.8 dB over the corners, 3.9 um 48.5 to 51.2 dB and 4.2 um 47.0 to 48.8 dB. With the transfer copy held with its output 0.4 or 0.7 V above VREF (core near 1.2 V, where xcasp2's junction is larger), the figure stays between 48.6 and 52.1 dB. Over the 30 fixed mismatch seeds that the offset row uses (signoff sim psrr --samples 30 on 0c37831) it spans 50.2 to 53.3 dB at tt and 46.5 to 51.8 dB at ff_hot, and the whole read 42.5 to 45.4 dB at ff_hot. Figures from the psrr bench with the core extracted, the output levels from a copy of it:
 
 =========  ================  ===============  ===============  ================  ================
 Corner     After CDS (dB)    Reset sample     Signal sample    Whole read (dB)   After CDS before
