@@ -15,7 +15,7 @@ xbias ibias vbn vbnc vbp vbpc vbn_ro vbp_ro avdd avss bias_mirror
 xrail avdd vrow avss row_rail
 
 * charge amplifier, loaded by C_R and C_S
-xota vref bl ctia_out vbn vbnc vbp vbpc avdd avss ctia_ota
+xota vref bl ctia_out vbn vbnc vbp vbpc rst avdd avss ctia_ota
 xfeedback bl ctia_out rst rst_b avss ctia_feedback
 xsample ctia_out vref shr shs shs_b shr_bot shs_bot cr_a cr_b cs_t cs_b vrow avss cds_sh
 cwire_out ctia_out avss 10f

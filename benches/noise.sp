@@ -33,7 +33,7 @@ xrail avdd vrow avss row_rail
 xbias ibias vbn vbnc vbp vbpc vbn_ro vbp_ro avdd avss bias_mirror
 xarray inn avdd avss avss avss avss avss avss avss avss avss avss avss vrow vref avss
 + pixel_array
-xota vref inn out vbn vbnc vbp vbpc avdd avss ctia_ota
+xota vref inn out vbn vbnc vbp vbpc avss avdd avss ctia_ota
 xfeedback inn out avss avdd avss ctia_feedback
 ldc inn out 1g
 xsample out vref avss avdd avss avss avdd cr_a cr_b cs_t cs_b avdd avss cds_sh
@@ -51,7 +51,7 @@ xrail_r avdd vrow_r avss row_rail
 xbias_r ibias_r vbn_r vbnc_r vbp_r vbpc_r vbn_ro_r vbp_ro_r avdd avss bias_mirror
 xarray_r inn_r avdd avss avss avss avss avss avss avss avss avss avss avss vrow_r vref_r avss
 + pixel_array
-xota_r vref_r inn_r out_r vbn_r vbnc_r vbp_r vbpc_r avdd avss ctia_ota
+xota_r vref_r inn_r out_r vbn_r vbnc_r vbp_r vbpc_r avss avdd avss ctia_ota
 xfeedback_r inn_r out_r avss avdd avss ctia_feedback
 ldc_r inn_r out_r 1g
 xsample_r out_r vref_r avdd avss avdd avdd avss cr_a_r cr_b_r cs_t_r cs_b_r avdd avss cds_sh
@@ -114,7 +114,7 @@ vbl_c inn_c 0 dc 0.5 ac 1
 vout_c out_c 0 dc 0.5
 xarray_c inn_c avss avss avss avss avss avss avss avss avss avss avss avss vrow vref avss
 + pixel_array
-xota_c vref inn_c out_c vbn vbnc vbp vbpc avdd avss ctia_ota
+xota_c vref inn_c out_c vbn vbnc vbp vbpc avss avdd avss ctia_ota
 xfeedback_c inn_c out_c avss avdd avss ctia_feedback
 vbus_c bus_in_c 0 dc 0.5 ac 1
 vbus_out_c bus_out_c 0 dc 0.7

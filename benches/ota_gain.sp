@@ -11,7 +11,7 @@ xbias ibias vbn vbnc vbp vbpc vbn_ro vbp_ro avdd avss bias_mirror
 * DC while the 10 Hz test signal drives inn through 1 F.
 vac ac 0 dc 0 ac 1
 .subckt held inp vbn vbnc vbp vbpc avdd avss ac out level=0.5
-xota inp inn out vbn vbnc vbp vbpc avdd avss ctia_ota
+xota inp inn out vbn vbnc vbp vbpc avss avdd avss ctia_ota
 bservo servo 0 v = 0.5 + v(out) - {level}
 lservo servo inn 1g
 cac inn ac 1

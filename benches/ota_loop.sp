@@ -26,7 +26,7 @@ xrail avdd vrow avss row_rail
 xbias ibias vbn vbnc vbp vbpc vbn_ro vbp_ro avdd avss bias_mirror
 xarray inn row0 row1 avss avss avss avss avss avss avss avss avss row_rest vrow vref avss
 + pixel_array
-xota vref inn ota_o vbn vbnc vbp vbpc avdd avss ctia_ota
+xota vref inn ota_o vbn vbnc vbp vbpc rst avdd avss ctia_ota
 xfeedback inn out rst rst_b avss ctia_feedback
 xsample out vref shr shs shs_b shr_bot shs_bot cr_a cr_b cs_t cs_b vrow avss cds_sh
 cwire out avss 10f

@@ -26,7 +26,7 @@ xrail_r avdd vrow_r avss row_rail
 xbias_r ibias_r vbn_r vbnc_r vbp_r vbpc_r vbn_ro_r vbp_ro_r avdd avss bias_mirror
 xarray_r inn_r avss avss avss avss avss avss avss avss avss avss avss avss vrow_r vref_r avss
 + pixel_array
-xota_r vref_r inn_r out_r vbn_r vbnc_r vbp_r vbpc_r avdd avss ctia_ota
+xota_r vref_r inn_r out_r vbn_r vbnc_r vbp_r vbpc_r avss avdd avss ctia_ota
 xfeedback_r inn_r out_r avss vrow_r avss ctia_feedback
 ldc_r inn_r out_r 1g
 xsample_r out_r vref_r avdd avss vrow_r avdd avss cr_a_r cr_b_r cs_t_r cs_b_r vrow_r avss cds_sh
@@ -41,7 +41,7 @@ xrail_s avdd vrow_s avss row_rail
 xbias_s ibias_s vbn_s vbnc_s vbp_s vbpc_s vbn_ro_s vbp_ro_s avdd avss bias_mirror
 xarray_s inn_s avdd avss avss avss avss avss avss avss avss avss avss avss vrow_s vref_s avss
 + pixel_array
-xota_s vref_s inn_s out_s vbn_s vbnc_s vbp_s vbpc_s avdd avss ctia_ota
+xota_s vref_s inn_s out_s vbn_s vbnc_s vbp_s vbpc_s avss avdd avss ctia_ota
 xfeedback_s inn_s out_s avss vrow_s avss ctia_feedback
 ldc_s inn_s out_s 1g
 xsample_s out_s vref_s avss vrow_s avss avss vrow_s cr_a_s cr_b_s cs_t_s cs_b_s vrow_s avss cds_sh
@@ -61,7 +61,7 @@ xrail_c avdd vrow_c avss row_rail
 xbias_c ibias_c vbn_c vbnc_c vbp_c vbpc_c vbn_ro_c vbp_ro_c avdd avss bias_mirror
 xarray_c inn_c avdd avss avss avss avss avss avss avss avss avss avss avss vrow_c vref_c avss
 + pixel_array
-xota_c vref_c inn_c out_c vbn_c vbnc_c vbp_c vbpc_c avdd avss ctia_ota
+xota_c vref_c inn_c out_c vbn_c vbnc_c vbp_c vbpc_c avdd avdd avss ctia_ota
 xfeedback_c inn_c out_c avdd avss avss ctia_feedback
 xsample_c out_c vref_c avss avss vrow_c avss avss cr_a_c cr_b_c cs_t_c cs_b_c vrow_c avss cds_sh
 cwire_c out_c avss 10f

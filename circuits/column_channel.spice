@@ -7,7 +7,7 @@ xbias ibias vbn vbnc vbp vbpc vbn_ro vbp_ro avdd avss bias_mirror
 xrail avdd vrow avss row_rail
 
 * charge amplifier
-xota vref bl ctia_out vbn vbnc vbp vbpc avdd avss ctia_ota
+xota vref bl ctia_out vbn vbnc vbp vbpc rst avdd avss ctia_ota
 xfeedback bl ctia_out rst rst_b avss ctia_feedback
 
 * sample-and-hold and column switch

@@ -1,5 +1,5 @@
 * CTIA amplifier: PMOS-input folded cascode, single-ended, with an RC second pole
-.subckt ctia_ota inp inn out vbn vbnc vbp vbpc avdd avss
+.subckt ctia_ota inp inn out vbn vbnc vbp vbpc rst avdd avss
 
 * tail, 33 uA from the 1 uA, 2 um reference diode in bias_mirror
 * A finger of this 35-finger device carries about 5% less than the
@@ -66,4 +66,12 @@ xcp2 p2 avss sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
 * after slewing to a 125% read at ss 0 C, and the swing drops to 0.73 V.
 xcore core avss sky130_fd_pr__cap_mim_m3_1 w=19.08 l=38.8
 xrcore core out avss sky130_fd_pr__res_high_po w=0.35 l=56
+
+* second pole shorted in reset
+* With reset closed the feedback factor is near 1 and the loop crosses over
+* near 2 MHz, where the resistor's pole with C_R, C_S and the bitline had
+* left 37 deg of margin. Shorted, the output node is one pole again. NMOS
+* only: core and out sit near VREF in reset, and a PMOS would put an n-well
+* on them. Open in transfer with no voltage across it, so it leaks nothing.
+xbypass core rst out avss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends ctia_ota

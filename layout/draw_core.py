@@ -19,6 +19,7 @@ SIZES = {
     "xcp2":    dict(w=3.9, l=3.9),
     "xcore":   dict(w=19.08, l=38.8),
     "xrcore":  dict(w=0.35, l=56),
+    "xbypass": dict(w=1, l=0.15, nf=1),
     # ctia_feedback
     "xcf":     dict(w=6.92, l=6.92),
     "xrstn":   dict(w=0.42, l=0.15, nf=1),
@@ -343,8 +344,9 @@ def to_edge(d, x, y, edge, net=None):
 
 def draw_ctia_ota(layout):
     """From the bottom: the PMOS in an n-tap ring on avdd (tail, tail cascode, loads, PMOS cascodes)
-    with p2's capacitor to its right, a p-tap ring (NMOS cascodes, the core capacitor, sinks and
-    their resistors, with the core to out resistor up its right side), and the input pair on top in
+    with p2's capacitor to its right, a p-tap ring (NMOS cascodes with the resistor's reset bypass to
+    their right, the core capacitor, sinks and their resistors, with the core to out resistor up its
+    right side), and the input pair on top in
     its own n-well on the tail, where inn leaves at the top edge.
 
     Every device is centred on x = 0, and the nets run vertically on met2 tracks at fixed x across
@@ -529,6 +531,26 @@ def draw_ctia_ota(layout):
     d.box("met3", x_plate - 0.25, cp2_y + cp2["l"], x_plate + 0.25, nmos_bottom + RING / 2 + 0.25)
     stack(d, x_plate, nmos_bottom + RING / 2, 3)
 
+    # second-pole bypass right of the NMOS cascodes, below the resistor: core up to the core
+    # met3, out on met2 up the right side to the out met3, rst to the right edge on met3
+    bypass = SIZES["xbypass"]
+    bx = finger(casn) / 2 + ENDCAP + 0.21 + SPINE_GAP + SPINE + 0.6
+    by = y_core - 3.0
+    bp = Mos(d, "n", bx, by, bypass["w"], bypass["l"], ["out", "core"], ["L"])
+    xc = bx + bypass["w"] / 2
+    via1(d, xc, bp.strips[1][1])
+    d.box("met2", xc - 0.15, bp.strips[1][1], xc + 0.15, y_core)
+    via2(d, xc, y_core)
+    x_out = rcore_x - 0.96
+    y_bp_out = bp.strips[0][1]
+    d.box("met1", xc, y_bp_out - 0.13, x_out + 0.13, y_bp_out + 0.13)
+    via1(d, x_out, y_bp_out)
+    y_out = rcore_heads[1][1] - 0.3
+    d.box("met2", x_out - 0.15, y_bp_out, x_out + 0.15, y_out)
+    via2(d, x_out, y_out)
+    xg = bp.spine_strap("L", by - 0.8)
+    to_edge(d, xg, by - 0.8 + 0.185, nmos_right, "rst")
+
     # bias gates to the left edge, out to the right
     x = gate_track(d, sk, "L")
     to_edge(d, x, (sk[0].y0 + sk[-1].top) / 2, left, "vbn")
@@ -539,9 +561,8 @@ def draw_ctia_ota(layout):
     to_edge(d, x, (tc.y0 + tc.top) / 2, left, "vbpc")
     x = tl.spine_strap("L")
     to_edge(d, x, (tl.y0 + tl.top) / 2, left, "vbp")
-    y_out = rcore_heads[1][1] - 0.3
     stack(d, rcore_x, y_out, 3)
-    d.box("met3", rcore_x - 0.25, y_out - 0.25, nmos_right, y_out + 0.25)
+    d.box("met3", x_out - 0.25, y_out - 0.25, nmos_right, y_out + 0.25)
     d.label("met3", "out", nmos_right - 0.5, y_out - 0.25, nmos_right, y_out + 0.25)
 
     # input gates up to the top edge
