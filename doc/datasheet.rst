@@ -21,7 +21,7 @@ With C_R = C_S the output is
 
    Vout = VZ + (Vs - Vr),  VZ = 2 VREF - V0
 
-where Vs and Vr are the CTIA's signal and reset levels. With VREF = 0.5 V and V0 = 0.65 V a dark pixel reads VZ = 0.35 V and a full-scale pixel 1.05 V. The readout amplifier's input offset appears twice at the output, once from each flip of the bus, and the dark level sits 4 to 6 mV below VZ (see Characteristics). It is the same for every column and cancels in a dark-frame subtraction.
+where Vs and Vr are the CTIA's signal and reset levels. With VREF = 0.5 V and V0 = 0.65 V a dark pixel reads VZ = 0.35 V and a full-scale pixel 1.05 V. The readout amplifier's input offset appears twice at the output, once from each flip of the bus, and the dark level sits 4 to 8 mV below VZ (see Characteristics). It is the same for every column and cancels in a dark-frame subtraction.
 
 Blocks
 ------
@@ -30,6 +30,7 @@ Blocks
 Block              Content                                                    View
 =================  =========================================================  ==================
 ctia_ota           PMOS-input folded cascode, 33 uA tail, second pole         drawn, extracted
+                   (shorted while rst is high)
 ctia_feedback      Cf = 100 fF MIM, NMOS and PMOS reset gate                  drawn, extracted
 cds_sh             C_R and C_S, 4 x 1 pF MIM each, common centroid            drawn, extracted
 column_switch      flip switches onto the bus, PMOS wells on vrow             schematic
@@ -158,7 +159,7 @@ busy           a frame or a global reset is running
 Characteristics
 ---------------
 
-Worst value over the corners (tt 1.8 V 27 C, ss_cold 1.7 V 0 C, ss_hot 1.7 V 70 C, ff_hot 1.9 V 70 C) from ``signoff run signoff/hawser_column.toml`` of 2026-12-22 on commit 916bc24. Every whole-channel bench simulates ctia_ota, ctia_feedback and cds_sh from their extraction (capacitance only); the other blocks are schematics with junction areas and estimated wiring. Source "extracted" below means a whole-channel bench with that core; "schematic" means a bench of schematic blocks only. The noise and settling plots are drawn by ``doc/plots.py`` (``make plots``) from that run's folders, and the layout picture by ``layout/render.py`` from ``make layout``.
+Worst value over the corners (tt 1.8 V 27 C, ss_cold 1.7 V 0 C, ss_hot 1.7 V 70 C, ff_hot 1.9 V 70 C) from ``signoff run signoff/hawser_column.toml`` of 2026-12-23 on commit 8f1ae19, run by ``.ci/run`` in a clean clone. Every whole-channel bench simulates ctia_ota, ctia_feedback and cds_sh from their extraction (capacitance only); the other blocks are schematics with junction areas and estimated wiring. Source "extracted" below means a whole-channel bench with that core; "schematic" means a bench of schematic blocks only. The noise and settling plots are drawn by ``doc/plots.py`` (``make plots``) from that run's folders, and the layout picture by ``layout/render.py`` from ``make layout``.
 
 ================================================  ==================  ================  ============  ==========
 Figure                                            Limit               Worst             Corner        Source
@@ -167,26 +168,26 @@ Full-scale minus dark output, typical             0.665 to 0.735 V    0.691 V   
 Full-scale minus dark output, every corner        0.58 to 0.85 V      0.604 V           ss_cold       extracted
 Settling to 0.5 mV after the row edge             1.5 us              1.41 us           ss_hot        extracted
 Linear output swing                               0.7 V               0.702 V           ss_hot        extracted
-INL, 5 to 95% of full scale, eleven reads         0.3% FS             0.137% FS         ff_hot        extracted
+INL, 5 to 95% of full scale, eleven reads         0.3% FS             0.162% FS         ff_hot        extracted
 AVDD rejection at 1 MHz, output after CDS         40 dB               48.5 dB           ff_hot        extracted
 AVDD rejection at 1 MHz, whole read               40 dB (own)         43.7 dB           ff_hot        extracted
-Error under a 100 mV AVDD droop, four instants    1 mV (own)          0.73 mV           tt            extracted
+Error under a 100 mV AVDD droop, four instants    1 mV (own)          0.76 mV           ff_hot        extracted
 Read noise at 70 C (.noise and kT/C estimate)     250 e-              259.4 e-          ss            extracted
-Output offset, mismatch sigma, 30 samples         2 mV                0.98 mV           tt            extracted
-Power, one column and the shared amplifier        130 uW              121.0 uW          tt            extracted
-CTIA phase margin, whole bitline                  60 deg              70.0 deg          ss_cold       extracted
+Output offset, mismatch sigma, 30 samples         2 mV                0.79 mV           tt            extracted
+Power, one column and the shared amplifier        130 uW              120.9 uW          tt            extracted
+CTIA phase margin, lowest state (transfer)        60 deg              70.2 deg          ss_cold       extracted
 Readout amplifier phase margin, 2 pF              60 deg              65.1 deg          ff_hot        schematic
-Model against transistors, 50% of full scale      1% FS               0.129% FS         ff_hot        model, extracted
+Model against transistors, 50% of full scale      1% FS               0.128% FS         ff_hot        model, extracted
 Sequencer self-checking bench, failures           0                   0                               Verilator
 Sequencer outputs unknown after reset             0                   0                               Icarus
 Sequencer routing and DRC violations              0                   0                               OpenROAD
 Sequencer setup slack, slow and fast, 5% derate   0 ns                7.34 ns           slow          OpenROAD
 Sequencer hold slack, slow and fast, 5% derate    0 ns                0.126 ns          fast          OpenROAD
-Error under 100 mV, 25 MHz AVDD ripple            1 mV (stretch)      3.84 mV           ff_hot        extracted
+Error under 100 mV, 25 MHz AVDD ripple            1 mV (stretch)      3.88 mV           ff_hot        extracted
 Settling within 1 us                              1 us (stretch)      1.41 us           ss_hot        extracted
 ================================================  ==================  ================  ============  ==========
 
-Rows marked "own" are the project's own rows, which the sign-off judges like the specification's. The whole-read rejection adds the rejection of the output after CDS and that of the column state in magnitude, because a steady tone reaches the output in both and each column is read at another phase of it. The read noise misses its limit after three recorded design attempts and is listed as open. At ss and 70 C its parts are the photodiode reset (174 e-), the CTIA (148 e-), the readout amplifier (88 e-), the bus-reset sample (57 e-), the CTIA noise stored on the pixel (54 e-) and the sample kT/C (33 e-).
+The ripple figure comes from that run's decks given to ngspice directly, because signoff's 30 minutes ran out on them (see Supply rejection). Rows marked "own" are the project's own rows, which the sign-off judges like the specification's. The whole-read rejection adds the rejection of the output after CDS and that of the column state in magnitude, because a steady tone reaches the output in both and each column is read at another phase of it. The read noise misses its limit after three recorded design attempts and is listed as open. At ss and 70 C its parts are the photodiode reset (174 e-), the CTIA (148 e-), the readout amplifier (88 e-), the bus-reset sample (57 e-), the CTIA noise stored on the pixel (54 e-) and the sample kT/C (33 e-).
 
 .. image:: noise_parts.png
    :alt: parts of the read noise
@@ -196,16 +197,16 @@ Further figures of the same run:
 ==============================================================  ===================  ==========
 Figure                                                          Value                Corner
 ==============================================================  ===================  ==========
-Dark output against VZ, bright neighbours                       -4.2 to -7.7 mV      all
-Change of a dark read after a full-scale one                    3.7 mV               ff_hot
+Dark output against VZ, bright neighbours                       -4.1 to -7.7 mV      all
+Change of a dark read after a full-scale one                    3.8 mV               ff_hot
 Photodiode dark signal, steady-state read, exposure 8 rows      -0.9 to -5.2 mV      all
 Droop of a 200% pixel's samples over 128 column slots (133 us)  -3.3 mV              ff_hot
 Droop over a product row (483 us), separate run                 -4.1 mV              ff_hot
 Drift of the stored signal under 127 bright neighbours          1.32 mV/us           ff_hot
-Full-scale output at the end of the slot against col held 3 us  0.023 mV             ss_hot
-First dark read after AVDD ramps from 0, against VZ             -5.6 to -7.9 mV      all
-First full-scale step after power-up against steady state       -0.30 to 1.84 mV     all
-First-frame offset after the global reset, sigma (mean)         0.96 mV (-6.3 mV)    tt
+Full-scale output at the end of the slot against col held 3 us  0.020 mV             ss_hot
+First dark read after AVDD ramps from 0, against VZ             -3.8 to -7.9 mV      all
+First full-scale step after power-up against steady state       -0.26 to 1.88 mV     all
+First-frame offset after the global reset, sigma (mean)         0.80 mV (-6.1 mV)    tt
 Readout amplifier input offset, sigma, 30 samples               0.41 mV              tt
 Worst transmission gate, 0.3 to 1.4 V                           3.21 kOhm            ss_cold
 ==============================================================  ===================  ==========
@@ -223,21 +224,21 @@ A disturbance on AVDD reaches the output in three phases of the read. While C_R 
 =========================================  ========  ========  ========  ========
 Figure                                     tt        ss_cold   ss_hot    ff_hot
 =========================================  ========  ========  ========  ========
-Rejection at 1 MHz, reset sample (dB)      55.0      54.8      54.3      52.8
-Rejection at 1 MHz, signal sample (dB)     60.0      58.5      57.8      56.6
-Rejection at 1 MHz, output after CDS (dB)  51.2      50.8      50.2      48.5
+Rejection at 1 MHz, reset sample (dB)      55.0      54.9      54.3      52.8
+Rejection at 1 MHz, signal sample (dB)     60.1      58.5      57.8      56.6
+Rejection at 1 MHz, output after CDS (dB)  51.3      50.8      50.2      48.5
 Rejection at 1 MHz, column state (dB)      53.6      55.4      54.9      51.0
 Rejection at 1 MHz, whole read (dB)        46.3      46.8      46.2      43.7
 Rejection at 100 kHz, after CDS (dB)       44.0      46.7      47.0      41.0
-Droop in the reset phase (mV)              0.73      0.62      0.70      0.63
-Droop during transfer (mV)                 0.52      0.40      0.38      0.64
-Droop 70 ns before the signal sample (mV)  0.11      0.03      0.10      0.04
-Droop in the middle of the column (mV)     0.25      0.16      0.21      0.39
-Next dark read after a droop (mV)          0.14      0.10      0.08      0.24
-25 MHz, 100 mV square, eight phases (mV)   3.19      2.75      2.95      3.84
+Droop in the reset phase (mV)              0.68      0.61      0.64      0.76
+Droop during transfer (mV)                 0.51      0.39      0.36      0.67
+Droop 70 ns before the signal sample (mV)  0.10      0.01      0.08      0.08
+Droop in the middle of the column (mV)     0.24      0.13      0.19      0.39
+Next dark read after a droop (mV)          0.14      0.15      0.07      0.23
+25 MHz, 100 mV square, eight phases (mV)   3.12      2.69      3.00      3.88
 =========================================  ========  ========  ========  ========
 
-A droop during the read costs less than 1 mV at every instant, and the output recovers by the next read. Below 1 MHz the rejection after CDS is lower than at 1 MHz, and the design notes (supply droop in every phase of the read) say where a droop's error comes from. The 25 MHz square costs 2.7 to 3.8 mV, which misses the 1 mV stretch row.
+A droop during the read costs less than 1 mV at every instant, and the output recovers by the next read. Below 1 MHz the rejection after CDS is lower than at 1 MHz, and the design notes (supply droop in every phase of the read) say where a droop's error comes from. The 25 MHz square costs 2.7 to 3.9 mV, which misses the 1 mV stretch row. In the run named above the ripple bench did not finish within signoff's 30 minutes at any corner, so its row has no figure there, and its figures come from the same decks given to ngspice directly.
 
 Channel model
 -------------
@@ -250,19 +251,19 @@ Channel model
 
 The charge gain is q/Cf less the share that the CTIA's finite loop gain leaves on the bitline, and ctia_dark is the row edge's own charge. C_R and C_S add kT/C of 4 pF at the corner's temperature when a noise seed is given (``+noise_seed=N``); without one the model is noiseless, like ngspice's transient.
 
-The model bench fits these parameters at each corner from two block simulations of the corner's netlist: the CTIA with its bitline, photodiodes, row drivers and sample capacitors reading 25, 75 and 130% of full scale under the sequencer, and the sample-and-hold, column switch and readout amplifier with four stored steps and a 30 us hold. It then reads a dark and a 50% row through the model and through the whole channel on transistors, and prints the difference. Fitted values from the run named under Characteristics (``signoff run signoff/hawser_column.toml`` of 2026-12-22 on commit 916bc24). The transistor reads have the core extracted:
+The model bench fits these parameters at each corner from two block simulations of the corner's netlist: the CTIA with its bitline, photodiodes, row drivers and sample capacitors reading 25, 75 and 130% of full scale under the sequencer, and the sample-and-hold, column switch and readout amplifier with four stored steps and a 30 us hold. It then reads a dark and a 50% row through the model and through the whole channel on transistors, and prints the difference. Fitted values from the run named under Characteristics (``signoff run signoff/hawser_column.toml`` of 2026-12-23 on commit 8f1ae19). The transistor reads have the core extracted:
 
 ======================================  ========  ========  ========  ========
 Parameter                               tt        ss_cold   ss_hot    ff_hot
 ======================================  ========  ========  ========  ========
-CTIA output in reset (V)                0.5000    0.5001    0.5003    0.5001
-Step at the reset's release (mV)        3.72      1.94      1.49      5.28
-CTIA charge gain (mV/fC)                9.853     8.615     8.657     11.398
-Row edge's own step, ctia_dark (mV)     -2.90     -1.95     -1.95     -3.01
-CTIA clip, ctia_max (V)                 1.400     1.283     1.287     1.535
-CTIA dead time (ns)                     95        0         123       0
-CTIA slew rate (V/us)                   1.34      1.23      1.10      1.46
-CTIA tail time constant (ns)            81        165       72        168
+CTIA output in reset (V)                0.5001    0.5001    0.5001    0.5002
+Step at the reset's release (mV)        3.42      2.71      2.70      4.96
+CTIA charge gain (mV/fC)                9.851     8.614     8.655     11.404
+Row edge's own step, ctia_dark (mV)     -2.87     -1.92     -1.92     -3.11
+CTIA clip, ctia_max (V)                 1.398     1.286     1.290     1.534
+CTIA dead time (ns)                     98        0         55        0
+CTIA slew rate (V/us)                   1.34      1.22      1.09      1.45
+CTIA tail time constant (ns)            81        166       126       168
 Droop of the stored difference (uV/us)  -0.013    -0.043    -0.023    0.043
 Readout zero (V)                        0.3465    0.3472    0.3467    0.3441
 Readout gain                            1.0018    1.0010    1.0016    1.0028
@@ -270,14 +271,14 @@ Readout clip, readout_max (V)           1.399     1.400     1.400     1.397
 Bus-reset output (V)                    0.4990    0.4992    0.4990    0.4980
 Readout slew rate (V/us)                0.43      0.47      0.43      0.38
 Readout tail time constant (ns)         100       229       246       160
-Model, 50% read (V)                     0.6890    0.6470    0.6482    0.7411
-Transistors, 50% read (V)               0.6888    0.6469    0.6487    0.7420
-Difference (% of full scale)            0.035     0.017     0.070     0.129
-Model sweep INL, 5 to 95% (% FS)        0.0000    0.0070    0.0056    0.0164
-Model sweep swing (V)                   0.898     0.783     0.788     1.027
+Model, 50% read (V)                     0.6890    0.6470    0.6482    0.7412
+Transistors, 50% read (V)               0.6888    0.6469    0.6487    0.7421
+Difference (% of full scale)            0.029     0.020     0.077     0.128
+Model sweep INL, 5 to 95% (% FS)        0.0000    0.0072    0.0072    0.0168
+Model sweep swing (V)                   0.898     0.784     0.788     1.026
 ======================================  ========  ========  ========  ========
 
-The full sweep reads every charge from 0 to 130% of full scale in 0.1% steps (1301 reads). The model bench runs it with each corner's fit (last two rows above), and ``make linearity`` runs it at typical and keeps its reads in ``build/linearity/``. Its INL over 5 to 95% is at most 0.016% of full scale, against 0.137% worst on transistors, because the model's CTIA gain is one number: the transistors' gain change along the swing is not in the model, and its INL comes from settling and clipping alone. Both clips lie at or just under 130% of full scale at every corner, so the model's swing is 0.78 V at ss. The swing bench finds 0.702 V at ss_hot, most likely because the photodiode's dark signal builds up over the bench's 58 us frame, which the model does not carry (an estimate, see the design notes on the model's swing). The plot below is drawn by ``doc/plots.py`` (``make inl_plot``) from ``make linearity`` and ``signoff sim signoff/hawser_column.toml inl --corner tt`` of 2026-12-22 on commit 916bc24, the transistor reads with the core extracted.
+The full sweep reads every charge from 0 to 130% of full scale in 0.1% steps (1301 reads). The model bench runs it with each corner's fit (last two rows above), and ``make linearity`` runs it at typical and keeps its reads in ``build/linearity/``. Its INL over 5 to 95% is at most 0.017% of full scale, against 0.162% worst on transistors, because the model's CTIA gain is one number: the transistors' gain change along the swing is not in the model, and its INL comes from settling and clipping alone. Both clips lie at or just under 130% of full scale at every corner, so the model's swing is 0.78 V at ss. The swing bench finds 0.702 V at ss_hot, most likely because the photodiode's dark signal builds up over the bench's 58 us frame, which the model does not carry (an estimate, see the design notes on the model's swing). The plot below is drawn by ``doc/plots.py`` (``make inl_plot``) from ``make linearity`` and ``signoff sim signoff/hawser_column.toml inl --corner tt`` of 2026-12-22 on commit 916bc24, the transistor reads with the core extracted.
 
 .. image:: inl.png
    :alt: deviation from the 5 to 95% line, model sweep and eleven transistor reads
@@ -302,4 +303,4 @@ At 70 C the exposure must therefore be one or two rows, or the frame shortened w
 Still open
 ----------
 
-The read noise row is unmet, and the hold droop over a whole product row (483 us) has no bench in CI yet. ``signoff/pending`` lists each open item with its reason.
+The read noise row is unmet, the hold droop over a whole product row (483 us) has no bench in CI yet, and the ripple bench runs past signoff's 30 minutes in CI. ``signoff/pending`` lists each open item with its reason.

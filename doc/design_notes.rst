@@ -185,25 +185,26 @@ The first LVS of ctia_ota shorted x and out to the fold nodes: tracks placed at 
 Crossings of the ranges
 -----------------------
 
-``make crossings`` (run on 2026-12-22 with the core extracted, capacitance only; ``signoff sim signoff/crossings.toml BENCH --corner ...`` for each bench, logs in build/crossings/) ran each block's shortest bench once at the four crossings of the specification's ranges that the sign-off corners leave out. Every block works at all four and every figure meets its limit, so nothing needed mending:
+``make crossings`` (run on 2026-12-22 with the core extracted, capacitance only; ``signoff sim signoff/crossings.toml BENCH --corner ...`` for each bench, logs in build/crossings/) ran each block's shortest bench once at the four crossings of the specification's ranges that the sign-off corners leave out. Every block works at all four and every figure meets its limit, so nothing needed mending. The rows from switch_ron, ota_loop, psrr and buffer_loop below are from the crossings configuration's own run in CI on 8f1ae19 (``signoff run signoff/crossings.toml``, after the CTIA's reset bypass and the supply-rejection changes); the read rows are from that ``make crossings`` run, on a commit before both:
 
 ===========================  ===========  ==============  ===========  ===========  ===============
 Figure (limit)               ss, 1.7 V,   ff, 1.7 V,      ss, 1.7 V,   ff, 1.9 V,   Bench
                              0 C, nom RC  70 C, low RC    0 C, low RC  70 C, hi RC
 ===========================  ===========  ==============  ===========  ===========  ===============
 Worst gate (at most 5 kOhm)  3.21         1.50            3.21         1.17         switch_ron
-CTIA margin (60 deg)         73.6         76.9            77.2         69.5         ota_loop
-CTIA margin in reset         38.6         41.1            40.2         36.9         ota_loop
+CTIA margin, transfer        73.8         76.7            77.3         69.3         ota_loop
+CTIA margin, lowest reset    74.8         77.1            75.2         80.5         ota_loop
 CTIA output point (V)        0.5001       0.5002          0.5001       0.5001       ota_loop
-AVDD rejection (40 dB)       43.3         42.4            41.8         44.8         psrr
-Readout margin (60 deg)      79.4         68.4            70.4         84.6         buffer_loop
+AVDD rejection (40 dB)       51.7         47.8            46.2         47.7         psrr
+Whole-read rejection (40)    46.5         43.1            42.2         44.7         psrr
+Readout margin (60 deg)      76.8         64.8            67.3         82.2         buffer_loop
 Full-scale step (0.58-0.85)  0.690        0.797           0.795        0.606        read
 Dark output against VZ (mV)  -5.0         -4.9            -5.4         -5.1         read
 Column slot error (0.5 mV)   0.012        0.023           0.006        0.068        read
 Power (uW, row at tt only)   113.9        122.2           113.6        140.2        read
 ===========================  ===========  ==============  ===========  ===========  ===============
 
-The reset-state margin of the CTIA is printed, not judged: it is a loop of the reset phase, which ends 1.2 us after it starts. The thinnest margins are the supply rejection at slow transistors with low resistance and capacitance (1.8 dB) and the full-scale step at fast transistors with high capacitance (26 mV above 0.58 V; the MIM capacitance sets the gain). The worst gate, the CTIA margin, the readout margin (the lower of its two states), the CTIA's output point and the supply rejection are rows of signoff/crossings.toml, which CI signs off; the read bench stays outside CI there, as its four runs take about 15 minutes, and its figures are printed by ``make crossings``, which judges nothing.
+The CTIA's lowest reset state is the global reset at slow transistors with nominal passives and the reset with two rows selected at the other three crossings. The ota_pm_crossings row judges the lowest of the transfer and reset states. The thinnest margins are the whole-read rejection at slow transistors with low resistance and capacitance (2.2 dB) and the full-scale step at fast transistors with high capacitance (26 mV above 0.58 V; the MIM capacitance sets the gain). The worst gate, the CTIA margin, the readout margin (the lower of its two states), the CTIA's output point and both supply rejections are rows of signoff/crossings.toml, which CI signs off; the read bench stays outside CI there, as its four runs take about 15 minutes, and its figures are printed by ``make crossings``, which judges nothing.
 
 Readout amplifier offset in the sign-off run
 --------------------------------------------
@@ -287,4 +288,31 @@ Supply droop in every phase of the read
 
 The supply_step bench reads the same two-row frames and drops AVDD by 100 mV (1 ns edge) during four full-scale reads: in the reset phase, during transfer, 70 ns before the signal sample and in the middle of the column slot. The supply comes back 40 ns before the next read, and the dark read that follows each droop is printed as recovery_mv.
 
-Before the CTIA's supply cancellation went in, a transfer droop moved the output by 1.0 mV at ff_hot. A copy of the transfer state with AVDD on separate sources for the CTIA with its bias and for the row rail, stepped one at a time, showed most of it was charge left on the summing node. After the step the CTIA's tail and fold nodes settle a fraction of a millivolt lower (the tail reference and the vbnc branch follow AVDD only to within a few tenths of a percent at DC), and the input device's gate-to-source and gate-to-drain capacitance hands that charge to Cf, which keeps it: 0.87 mV 0.9 us after the step at ff_hot for the CTIA and its bias, growing with vbp's 2 us filter. The row rail adds 0.21 mV, because vrow follows the droop with its 1.6 us time constant while the selected access gate and the reset switch's gate sit on it. With the supply cancellation and the tail filter resistor on an n-well the worst droop error is 0.73 mV (reset phase, tt), and the readout phase's is 0.39 mV (ff_hot).
+Before the CTIA's supply cancellation went in, a transfer droop moved the output by 1.0 mV at ff_hot. A copy of the transfer state with AVDD on separate sources for the CTIA with its bias and for the row rail, stepped one at a time, showed most of it was charge left on the summing node. After the step the CTIA's tail and fold nodes settle a fraction of a millivolt lower (the tail reference and the vbnc branch follow AVDD only to within a few tenths of a percent at DC), and the input device's gate-to-source and gate-to-drain capacitance hands that charge to Cf, which keeps it: 0.87 mV 0.9 us after the step at ff_hot for the CTIA and its bias, growing with vbp's 2 us filter. The row rail adds 0.21 mV, because vrow follows the droop with its 1.6 us time constant while the selected access gate and the reset switch's gate sit on it. With the supply cancellation and the tail filter resistor on an n-well the worst droop error is 0.76 mV (reset phase, ff_hot), and the readout phase's is 0.39 mV (ff_hot), in the sign-off run on 8f1ae19 with the CTIA's reset bypass.
+
+CTIA phase margin in the reset state
+------------------------------------
+
+The ota_loop bench judged the CTIA's transfer state alone and printed the reset state's margin beside it. In reset the feedback factor is close to 1 instead of about 0.12, so the loop crosses over near 2 MHz instead of 0.7 MHz. There the pole of the 57 kOhm second-pole resistor with everything on the output (C_R and C_S, 8 pF, and the bitline through the reset switch) had already taken most of the phase. With the core extracted the reset state had 36.7 to 38.9 deg over the corners with two rows selected (37.4 to 39.0 with one, 38.0 to 39.8 with none), and 48.4 to 59.9 deg in the global reset, where all 128 photodiodes load the output and lower the crossover. In a read the CTIA output rang for about 1 us whenever the sample capacitors came back at the start of a row. The ringing had died by the time rst opened at 1.2 us, so no read was wrong, but the loop was short of the 60 deg that every state needs.
+
+The bench now measures the reset state with none, one, two and all 128 rows selected, each copy with its own VREF source, bias and row rail so that the injections stay apart, and pm_deg is the lowest margin of the transfer and the four reset states.
+
+The fix is an NMOS (1/0.15) across the resistor, driven by rst. With reset closed the output node is a single pole again and the margin goes to 73.9 to 82.5 deg over the corners and states. In transfer the switch is open with no voltage across it, so it adds only its junctions to core and out: the transfer margin moved by less than 0.01 deg, and the read noise at ss and 70 C is 259.4 e- as before. Its injection when rst opens lands on core and out, which the loop drives, and not on the summing node. It is NMOS only because core and out sit near VREF in reset, and a PMOS would put an n-well on them. The device is drawn right of the NMOS cascodes, under the resistor, with core taken up to the core met3 and out on met2 up the right side; ctia_ota passes DRC and LVS, and its DC gain row is unchanged (70.9 dB at ss_hot). A scratch copy of the read bench at tt (extracted core, the bypass gate tied to AVSS for the comparison) shows the effect: at the row after the full-scale read the CTIA output is within 1 mV of its reset level 0.2 us after the capacitors return, where before it overshot to 525 mV and was still 2.7 mV off after 0.7 us. This was the first attempt.
+
+The whole sign-off run on 8f1ae19 (``.ci/run`` in a clean clone, core extracted) holds every row that held before. The read noise at ss and 70 C is 259.4 e- (listed, as before), settling 1.41 us, swing 0.702 V and the supply rejection after CDS 48.5 dB are unchanged to the printed digit, and power is 120.9 uW (121.0 before). The INL rose from 0.137 to 0.162% at ff_hot, the first full-scale step after power-up from 1.84 to 1.88 mV and the worst droop error from 0.73 to 0.76 mV (ff_hot), all within their rows. The offset sigma reads 0.79 mV against 0.98 mV, but the 30 seeds land on other devices once the extracted ctia_ota gains a device, so that change is the spread of a 30-sample sigma more than the circuit.
+
+Figures from ``signoff sim signoff/hawser_column.toml ota_loop`` at every corner with the core extracted, before and after:
+
+=========================  ========  ========  ========  ========
+Phase margin (deg)         tt        ss_cold   ss_hot    ff_hot
+=========================  ========  ========  ========  ========
+Transfer                   72.9      70.2      72.1      76.1
+Reset, no row, before      38.0      38.2      39.8      39.0
+Reset, one row, before     37.7      37.4      39.0      39.0
+Reset, two rows, before    37.5      36.7      38.2      38.9
+Global reset, before       55.6      48.4      50.4      59.9
+Reset, no row              79.9      82.5      82.4      77.1
+Reset, one row             79.2      81.0      80.8      76.7
+Reset, two rows            78.5      79.6      79.4      76.4
+Global reset               80.3      73.9      74.0      81.9
+=========================  ========  ========  ========  ========

@@ -254,3 +254,19 @@ The third landing (model, sequencer flow, datasheet, drawn core) was read as cir
      - breaks the product's rejection
      - The psrr bench adds the column state's rejection in magnitude to the CDS output's.
      - psrr_read row (a row of the project's own, 40 dB, every corner); psrr_read_crossings
+
+Stability of the reset state
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 30 18
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - In reset the feedback factor is near 1, and the loop crossed over past the second-pole resistor's pole: 36.7 to 38.9 deg against 60.
+     - breaks ota_pm
+     - An NMOS shorts the resistor while rst is high.
+     - ota_pm, lowest of five states
