@@ -346,8 +346,8 @@ def draw_ctia_ota(layout):
     """From the bottom: the PMOS in an n-tap ring on avdd (tail, tail cascode, loads, PMOS cascodes)
     with p2's capacitor to its right, a p-tap ring (NMOS cascodes with the resistor's reset bypass to
     their right, the core capacitor, sinks and their resistors, with the core to out resistor up its
-    right side), and the input pair on top in
-    its own n-well on the tail, where inn leaves at the top edge.
+    right side), and the input pair on top in its own n-well on the tail, where inn leaves at the top
+    edge.
 
     Every device is centred on x = 0, and the nets run vertically on met2 tracks at fixed x across
     the diffusions, with a via wherever a track crosses a strip of its own net.
