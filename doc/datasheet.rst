@@ -74,16 +74,17 @@ Supply AVDD                       1.7 to 1.9 V
 Temperature                       0 to 70 C
 Clock                             50 MHz
 Bias current                      2 uA
+AVDD ramp from 0                  10 us or slower
 Wake-up, AVDD up to rst_n high    15 us
 Output load                       2 pF
 ================================  ==================
 
-The bias lines settle about 12 us after AVDD is up, because the reference's cascode gate comes last in a chain of 1 uA branches with their decoupling capacitors. rst_n must stay low for 15 us after AVDD reaches its level. While rst_n is low every reset and sample switch is closed and every row is off.
+The bias lines settle about 12 us after AVDD is up, because the reference's cascode gate comes last in a chain of 1 uA branches with their decoupling capacitors. rst_n must stay low for 15 us after AVDD reaches its level. The 15 us wake-up holds for an AVDD ramp of 10 us or slower. After a much faster ramp, such as 0.1 us, the slow corner's bias lines need longer, and with a 15 us wake-up the first frame's dark reads at ss and 0 C fall outside the 10 mV start-up row (failing). While rst_n is low every reset and sample switch is closed and every row is off.
 
 Sequence
 --------
 
-After rst_n rises the sequencer runs one global reset of 160 clocks (every row selected, CTIA in reset) and then reads rows 0 to n_rows - 1 in turn, rolling into the next frame with no reset in between. Each read resets its own row, and a reset pointer selects row k + exposure during the reset phase of read k, so every row is exposed for the same time. A write to the command register asks for another global reset, taken at the next row boundary. One row read with the default registers (50 MHz, one column slot):
+After rst_n rises the sequencer runs one global reset of 160 clocks (every row selected, CTIA in reset) and then reads rows 0 to n_rows - 1 in turn, rolling into the next frame with no reset in between. Each read resets its own row, and a reset pointer selects row k + exposure during the reset phase of read k, so every row is exposed for the same time. A write to the command register asks for another global reset, taken at the next row boundary. Taken low, run stops the reads at the next row boundary. When run rises again the frame restarts at row 0 with no global reset, so rows 0 to exposure - 1 of that frame carry the pause in their exposure. One row read with the default registers (50 MHz, one column slot):
 
 ======  ========  ============================================================
 Clock   Time      Edge
@@ -204,7 +205,7 @@ Droop of a 200% pixel's samples over 128 column slots (133 us)  -3.3 mV         
 Droop over a product row (483 us), separate run                 -4.1 mV              ff_hot
 Drift of the stored signal under 127 bright neighbours          1.32 mV/us           ff_hot
 Full-scale output at the end of the slot against col held 3 us  0.020 mV             ss_hot
-First dark read after AVDD ramps from 0, against VZ             -3.8 to -7.9 mV      all
+First dark read after AVDD ramps from 0 in 10 us, against VZ     -3.8 to -7.9 mV      all
 First full-scale step after power-up against steady state       -0.26 to 1.88 mV     all
 First-frame offset after the global reset, sigma (mean)         0.80 mV (-6.1 mV)    tt
 Readout amplifier input offset, sigma, 30 samples               0.41 mV              tt

@@ -131,7 +131,7 @@ The settle bench took 16 minutes at tt although its clock stops for the 133 us h
 Bias lines need about 12 us after the supply
 --------------------------------------------
 
-The first start-up run read 371 mV off VZ. The bench current source, ideal, had pushed ibias to 5 V while AVDD ramped, because the reference's cascode takes its gate from vbnc, which comes last in the chain (vbp through its 2 us filter, then vbn_ro, vbpc and vbnc, each slewing a 1 to 4 pF capacitor with about 1 uA). A current source whose current falls off under 0.2 V of headroom, like the mirror that would feed the channel, keeps ibias at AVDD, and the chain then settles about 12 us after the ramp ends. A start-up device that shorts the reference's cascode while vbnc is low holds ibias at its working level but saves only 0.5 us, because the later stages slew anyway, so none was added. The logic must be held in reset for 15 us after AVDD is up (the wake-up time), and the start-up bench releases it then.
+The first start-up run read 371 mV off VZ. The bench current source, ideal, had pushed ibias to 5 V while AVDD ramped, because the reference's cascode takes its gate from vbnc, which comes last in the chain (vbp through its 2 us filter, then vbn_ro, vbpc and vbnc, each slewing a 1 to 4 pF capacitor with about 1 uA). A current source whose current falls off under 0.2 V of headroom, like the mirror that would feed the channel, keeps ibias at AVDD, and the chain then settles about 12 us after the ramp ends. A start-up device that shorts the reference's cascode while vbnc is low holds ibias at its working level but saves only 0.5 us, because the later stages slew anyway, so none was added. The logic must be held in reset for 15 us after AVDD is up from a ramp of 10 us or slower (the wake-up time), and the start-up bench releases it then.
 
 Dark level below VZ once the pixel is deselected cleanly
 --------------------------------------------------------

@@ -270,3 +270,19 @@ Stability of the reset state
      - breaks ota_pm
      - An NMOS shorts the resistor while rst is high.
      - ota_pm, lowest of five states
+
+Start-up from a fast supply ramp
+--------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 30 18
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 0.1 us AVDD ramp, ss, 0 C: bias lines up to 0.33 V off at 15 us; first dark read 14.4 mV below VZ.
+     - breaks start-up
+     - Wake-up stated for ramps of 10 us or slower.
+     - start-up bench (10 us ramp)

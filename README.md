@@ -39,11 +39,11 @@ Worst value over the corners (tt 1.8 V 27 C, ss_cold 1.7 V 0 C, ss_hot 1.7 V 70 
 
 In that run the ripple bench's eight-phase transient (133 us with 1 ns edges) had not finished after signoff's 30 minutes at any corner, so the stretch row has no figure there. The same decks of that run, given to ngspice directly with no time limit, give the figures in the table.
 
-Rows of the project's own, from the same run: the AVDD rejection of the whole read at 1 MHz, the output after CDS and the column state added in magnitude, at least 40 dB (43.7 dB at ff_hot); the largest change of the full-scale output under a 100 mV AVDD droop with a 1 ns edge in the reset phase, during transfer, 70 ns before the signal sample or in the middle of the column slot, at most 1 mV (0.76 mV at ff_hot); every transmission gate under 5 kOhm over 0.3 to 1.4 V at ss_cold (3.21 kOhm); the CTIA output operating point of each AC bench within 50 mV of VREF (within 0.2 mV); the first dark read after AVDD ramps from 0 within 10 mV of VZ (-3.8 to -7.9 mV) and the first full-scale step within 2 mV of the steady-state one (-0.26 to 1.88 mV); the full-scale output at the end of the 2.5 us column slot within 0.5 mV of its value with col held 3 us (at most 0.020 mV); and, on the readout amplifier alone, an input offset sigma of 0.41 mV (at most 0.5 mV, 30 samples) and a 0.75 V step within 0.28 mV of its final value 2.5 us after col (at most 0.5 mV, ss_cold).
+Rows of the project's own, from the same run: the AVDD rejection of the whole read at 1 MHz, the output after CDS and the column state added in magnitude, at least 40 dB (43.7 dB at ff_hot); the largest change of the full-scale output under a 100 mV AVDD droop with a 1 ns edge in the reset phase, during transfer, 70 ns before the signal sample or in the middle of the column slot, at most 1 mV (0.76 mV at ff_hot); every transmission gate under 5 kOhm over 0.3 to 1.4 V at ss_cold (3.21 kOhm); the CTIA output operating point of each AC bench within 50 mV of VREF (within 0.2 mV); the first dark read after AVDD ramps from 0 in 10 us within 10 mV of VZ (-3.8 to -7.9 mV) and the first full-scale step within 2 mV of the steady-state one (-0.26 to 1.88 mV); the full-scale output at the end of the 2.5 us column slot within 0.5 mV of its value with col held 3 us (at most 0.020 mV); and, on the readout amplifier alone, an input offset sigma of 0.41 mV (at most 0.5 mV, 30 samples) and a 0.75 V step within 0.28 mV of its final value 2.5 us after col (at most 0.5 mV, ss_cold).
 
 The benches also print figures for the datasheet (worst over the corners unless given): the dark output against VZ with bright neighbours, -4.1 to -7.7 mV, most of it the readout amplifier's systematic offset doubled by the flip, the same in every column; the change of a dark read after a full-scale one, 3.8 mV at ff_hot; the photodiode's own dark signal on a steady-state read at the default exposure of 8 rows, -0.9 to -5.2 mV against VZ; the droop of a 200% pixel's samples over a product row of 128 slots, -3.3 mV at ff_hot; the drift of the stored signal under 127 bright neighbours, 1.32 mV/us at ff_hot; and the offset of the first frame's read after the global reset, 0.80 mV sigma (-6.1 mV mean) at tt. The datasheet gives the supply rejection of each phase of the read at every corner.
 
-Each drawn block passes DRC and LVS and one row of its own in its configuration (`signoff/ctia_ota.toml`, `ctia_feedback.toml`, `cds_sh.toml`): the OTA's open-loop DC gain (at least 70 dB, 70.9 dB at ss_hot), Cf with its wiring (98 to 102 fF at tt, 101.4 fF; over the corners a stretch row, 115.9 fF at ss_hot against the schematic's 115 fF) and the C_R to C_S ratio (0.998 to 1.002, 0.99994). The layout fault planted in `cds_sh.toml` (a C_S unit's top-plate vias drawn off its plate) is caught by LVS. At the crossings of the ranges that the corners leave out every block works and meets its rows (`make crossings`, table in the design notes); the block-level rows there are signed off in `signoff/crossings.toml`. The channel needs a wake-up time of 15 us after AVDD before rst_n is released.
+Each drawn block passes DRC and LVS and one row of its own in its configuration (`signoff/ctia_ota.toml`, `ctia_feedback.toml`, `cds_sh.toml`): the OTA's open-loop DC gain (at least 70 dB, 70.9 dB at ss_hot), Cf with its wiring (98 to 102 fF at tt, 101.4 fF; over the corners a stretch row, 115.9 fF at ss_hot against the schematic's 115 fF) and the C_R to C_S ratio (0.998 to 1.002, 0.99994). The layout fault planted in `cds_sh.toml` (a C_S unit's top-plate vias drawn off its plate) is caught by LVS. At the crossings of the ranges that the corners leave out every block works and meets its rows (`make crossings`, table in the design notes); the block-level rows there are signed off in `signoff/crossings.toml`. The channel needs a wake-up time of 15 us after an AVDD ramp of 10 us or slower before rst_n is released.
 
 Four planted faults are [[fault]] entries that CI runs on copies: the CTIA tail bias decoupled to AVSS (caught by the supply rejection row, -8.4 to -5.9 dB), C_R's plate returned to VREF instead of V0 in the level above the blocks (caught by the model row: 21.5 to 21.7% over the four corners, because every block alone is unchanged), a reset pointer that wraps one row late (caught by the sequencer bench, 11 failures) and the C_S vias drawn off their plate (caught by LVS in `signoff/cds_sh.toml`).
 
@@ -65,7 +65,7 @@ make flow        # the sequencer through the stock OpenROAD flow on sky130hd, in
 
 `make check` needs `signoff`, the sign-off command installed on these machines. It is the project's sign-off: its last line is the verdict, and only SIGNOFF PASS is signed off. While rows or parts stand in `signoff/pending`, the verdict is SIGNOFF OPEN. The other tools are ngspice 45 with its d_cosim code model and ivlng, Icarus Verilog, Verilator, OpenROAD-flow-scripts under `$FLOW_HOME`, KLayout's Python module (`$PYTHON_EXE`), Python 3 with pytest, and the sky130A PDK under `$PDK_ROOT`.
 
-The channel needs 15 us after AVDD is up before rst_n is released: the bias lines settle about 12 us after the supply (see the design notes). A row read takes 325 clocks of 20 ns (6.5 us) with one column slot of 2.5 us; a product row of 128 columns takes 24,455 clocks (489 us), one slot of 190 clocks a column.
+The channel needs 15 us after AVDD is up, for an AVDD ramp of 10 us or slower, before rst_n is released: the bias lines settle about 12 us after the supply (see the design notes). After a much faster ramp they need longer, and the first frame's dark reads at ss and 0 C fall outside the 10 mV start-up row. A row read takes 325 clocks of 20 ns (6.5 us) with one column slot of 2.5 us; a product row of 128 columns takes 24,455 clocks (489 us), one slot of 190 clocks a column.
 
 ## Repository
 
