@@ -282,7 +282,7 @@ Start-up from a fast supply ramp
      - Severity
      - Fix
      - Covered by
-   * - 0.1 us AVDD ramp, ss, 0 C: bias lines up to 0.33 V off at 15 us; first dark read 14.4 mV below VZ.
+   * - 0.1 us AVDD ramp, ss, 0 C (8f1ae19, extracted): bias lines up to 0.33 V off at 15 us; first dark read 14.4 mV below VZ.
      - breaks start-up
-     - Wake-up stated for ramps of 10 us or slower.
-     - start-up bench (10 us ramp)
+     - Wake-up stated for 10 us ramps or slower.
+     - start-up bench (10 us)
